@@ -1,7 +1,7 @@
 # ISORA build and checks
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bias error_amp buffer pass_device divider
+LEAVES := bias error_amp buffer boost pass_device divider
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 MAIN_BENCHES := regulation psr loop load_step startup iq
@@ -29,10 +29,13 @@ unit:
 # isora_benches.toml is shared by both and is no configuration of its own
 CONFIGS := signoff/isora.toml signoff/crossings.toml
 
+# Every configuration runs, so one failure can't hide another's results
 signoff: netlists
+	failed=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 test: netlists unit signoff
 	cat signoff/pending
