@@ -1,12 +1,13 @@
 # ISORA build and checks
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := bias error_amp buffer boost pass_device divider
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 MAIN_BENCHES := regulation psr loop load_step startup iq
 
-.PHONY: all netlists typical test unit signoff clean
+.PHONY: all netlists layout rules plot typical test unit signoff clean
 
 all: typical
 
@@ -19,25 +20,43 @@ build/netlist/%.spice: xschem/%.sch
 	  -n -s -q -x -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
-typical: netlists
+# The drawn core's schematic: its leaves and the hand-written level above them
+build/netlist/core.spice: build/netlist/error_amp.spice build/netlist/buffer.spice build/netlist/boost.spice spice/core.spice
+	cat $^ > $@
+
+# Magic exits 0 on a Tcl error and waits for input without stdin, hence the redirect and the size test.
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s $@ || { tail -20 build/layout/core.log; echo "magic wrote no layout"; exit 1; }
+
+rules: build/layout/core.gds
+	python3 layout/kit_rules.py build/layout/core.gds core
+
+plot: build/layout/core.gds
+	klayout -zz -r layout/plot.py
+
+typical: netlists layout
 	signoff sim signoff/isora.toml $(MAIN_BENCHES) --corner tt
 
 unit:
 	python3 -m pytest -q tests
 	tclsh tests/loop_margin.test
 
-# isora_benches.toml is shared by both and is no configuration of its own
-CONFIGS := signoff/isora.toml signoff/crossings.toml
+CONFIGS := signoff/core.toml signoff/isora.toml signoff/crossings.toml
 
 # Every configuration runs, so one failure can't hide another's results
-signoff: netlists
+signoff: netlists layout
 	failed=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
-test: netlists unit signoff
+test: netlists layout unit rules signoff
 	cat signoff/pending
 
 clean:

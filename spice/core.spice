@@ -2,7 +2,7 @@
 .subckt core vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b
 xea vin gnd vref fb voe pbias ncas error_amp
 xbuf vin gnd voe gate vb1 pbias ncas vout fvf_a fvf_b z buffer
-xboost vin gnd fb vref voe z pbias ncas boost
+xboost vin gnd fb vref voe z pbias ncas vout boost
 
 * COMPENSATION
 * CC, 1 pF Miller capacitor from VOUT into node S
@@ -12,8 +12,4 @@ XCF fb gnd cap_cmim w=10u l=10u
 * CFF, 4.2 pF across the divider's upper leg
 XCFF vout fb cap_cmim w=52.9u l=52.9u
 
-* WIRE LOADS
-XWVOE voe gnd cparasitic C=20f
-XWFB fb gnd cparasitic C=15f
-XWGATE gate gnd cparasitic C=40f
 .ends core

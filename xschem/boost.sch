@@ -16,6 +16,7 @@ C {iopin.sym} -200 -440 0 0 {name=p5 lab=voe}
 C {iopin.sym} -200 -410 0 0 {name=p6 lab=z}
 C {ipin.sym} -200 -380 0 0 {name=p7 lab=pbias}
 C {ipin.sym} -200 -350 0 0 {name=p8 lab=ncas}
+C {ipin.sym} -200 -320 0 0 {name=p9 lab=vout}
 T {SENSE PAIR} 200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -420 0 0 {name=MBT l=4u w=96u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {three bias units: 7.8 uA} 340 -470 0 0 0.2 0.2 {}
@@ -69,19 +70,27 @@ T {x3 into the PMOS diode} -200 -120 0 0 0.2 0.2 {}
 N -80 -160 -110 -160 {lab=gnd}
 C {lab_pin.sym} -110 -160 0 0 {name=l15 lab=gnd}
 C {lab_pin.sym} -80 -130 0 0 {name=l16 lab=gnd}
-N -80 -190 -80 -250 {lab=pd}
-N -80 -250 -80 -300 {lab=pd}
+N -80 -190 -80 -220 {lab=mdvd}
+C {lab_pin.sym} -80 -220 0 0 {name=l40 lab=mdvd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 -250 0 1 {name=MEN l=0.5u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {off until VOUT is near regulation, so the push can't wind up voe at start-up} -420 -270 0 0 0.2 0.2 {}
+N -40 -250 -20 -250 {lab=vout}
+C {lab_pin.sym} -20 -250 0 1 {name=l41 lab=vout}
+N -80 -250 -110 -250 {lab=gnd}
+C {lab_pin.sym} -110 -250 0 0 {name=l42 lab=gnd}
+N -80 -280 -80 -290 {lab=pd}
+N -80 -290 -80 -300 {lab=pd}
+N 0 -330 0 -290 {lab=pd}
+N -80 -290 0 -290 {lab=pd}
+C {lab_pin.sym} -80 -290 0 0 {name=l19 lab=pd}
 T {DROOP PUSH} -200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -330 0 1 {name=MPD l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -360 0 0 {name=l17 lab=vin}
 N -80 -330 -110 -330 {lab=vin}
 C {lab_pin.sym} -110 -330 0 0 {name=l18 lab=vin}
 N -40 -330 0 -330 {lab=pd}
-N 0 -330 0 -250 {lab=pd}
-N -80 -250 0 -250 {lab=pd}
-C {lab_pin.sym} -80 -250 0 0 {name=l19 lab=pd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -450 0 0 {name=MPV l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {x4: total x12 into voe, the fast step across RZ} 100 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -450 0 0 {name=MPV l=0.5u w=5.3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {x2.65: total x8 into voe, the fast step across RZ; more rings through the FVF} 100 -500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 -480 0 1 {name=l20 lab=vin}
 N 80 -450 110 -450 {lab=vin}
 C {lab_pin.sym} 110 -450 0 1 {name=l21 lab=vin}
@@ -119,6 +128,16 @@ C {lab_pin.sym} 530 -160 0 0 {name=l32 lab=gnd}
 C {lab_pin.sym} 560 -130 0 0 {name=l33 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 -160 0 0 {name=MOO l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {x10 out of voe} 720 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -160 0 0 {name=MOZ l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x20 out of z, which discharges CZ} 880 -120 0 0 0.2 0.2 {}
+N 660 -160 660 -100 {lab=yo}
+N 660 -100 800 -100 {lab=yo}
+N 800 -100 800 -160 {lab=yo}
+N 800 -160 820 -160 {lab=yo}
+C {lab_pin.sym} 860 -190 0 1 {name=l37 lab=z}
+N 860 -160 890 -160 {lab=gnd}
+C {lab_pin.sym} 890 -160 0 1 {name=l38 lab=gnd}
+C {lab_pin.sym} 860 -130 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 700 -190 0 1 {name=l34 lab=voe}
 N 700 -160 730 -160 {lab=gnd}
 C {lab_pin.sym} 730 -160 0 1 {name=l35 lab=gnd}

@@ -130,8 +130,8 @@ N 720 -200 750 -200 {lab=gnd}
 C {lab_pin.sym} 750 -200 0 1 {name=l24 lab=gnd}
 C {lab_pin.sym} 720 -170 0 1 {name=l25 lab=gnd}
 T {PULL-UP} -160 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 -330 0 0 {name=MPU l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {class-AB pull-up, several mA when S rises} 20 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 -330 0 0 {name=MPU l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {class-AB pull-up, about 2 mA when S rises; 20 um and wider set up a limit cycle with the boosters} 20 -440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 140 -360 0 1 {name=l26 lab=vin}
 N 140 -330 170 -330 {lab=vin}
 C {lab_pin.sym} 170 -330 0 1 {name=l27 lab=vin}
@@ -155,7 +155,3 @@ C {lab_pin.sym} -140 -200 0 0 {name=l33 lab=fvf_b}
 N -80 -200 -50 -200 {lab=gnd}
 C {lab_pin.sym} -50 -200 0 1 {name=l34 lab=gnd}
 C {lab_pin.sym} -80 -170 0 1 {name=l35 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 420 -45 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-T {node S} 440 -55 0 0 0.2 0.2 {}
-N 360 -75 420 -75 {lab=fvf_b}
-C {lab_pin.sym} 420 -15 0 1 {name=l36 lab=gnd}

@@ -76,10 +76,6 @@ N 280 20 400 20 {lab=gnd}
 N 400 20 520 20 {lab=gnd}
 N 520 -10 520 20 {lab=gnd}
 C {lab_pin.sym} 400 20 0 0 {name=l16 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 640 -190 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-T {route to the buffer} 660 -200 0 0 0.2 0.2 {}
-N 600 -220 640 -220 {lab=out}
-C {lab_pin.sym} 640 -160 0 0 {name=l17 lab=gnd}
 C {lab_pin.sym} 400 -340 0 0 {name=l18 lab=tail}
 C {lab_pin.sym} 280 -70 0 0 {name=l19 lab=cas}
 C {lab_pin.sym} 520 -70 0 1 {name=l20 lab=cb}
