@@ -95,9 +95,10 @@ Second review
      - A loop crossing of 1 to 3 MHz gives at most about 10 dB of loop gain at 1 MHz, too little for -20 dB PSR,
        and too slow for the 80 mV undershoot.
      - major
-     - Held. The first cut needs CD for stability and misses both rows; the FVF and cascode-node poles must rise
-       well above 10 MHz before the loop can be faster. Open.
-     - ``psr`` and ``load_step`` at every corner (in CI); listed as unmet.
+     - The revised loop (L1 to L5) meets PSR at 1 MHz by the injection, not by loop gain. The load step is
+       carried by the boosters, which leave an undershoot of about 150 to 190 mV at the locked corners. Open
+       for the undershoot.
+     - ``psr`` and ``load_step`` at every corner (in CI); the undershoot is listed as unmet.
    * - S3
      - An on-chip trim comparator that compares fb with VREF sees the same answer at every code, because the loop
        holds fb at VREF.
@@ -115,6 +116,58 @@ Second review
      - Slow and hot at 1.5 V the pass device has 0.3 V across it with the largest overdrive, so its gds is a large
        share of gm and no sign-off corner visits that point.
      - major
-     - Held. Pass widened from 3 mm to 4 mm (gm/gds at 10 mA from 7.7 to 11.4 there), which is not enough: PSR at
-       1 kHz is -24 dB at that point. Open.
+     - Pass widened from 3 mm to 4 mm, and in the revised loop the M2 cascode cancels most of the pass
+       device's gds term. PSR at 1 kHz is now met at ss and ff, 105 C, 1.5 V; the worst PSR to 1 MHz is met at
+       ss and still missed at ff there. Open for that row.
      - ``signoff/crossings.toml`` at ss and ff, 105 C, 1.5 V (in CI); listed as unmet.
+
+Review of the revised loop
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A droop sense whose source sits on VIN reads supply ripple above its coupling corner as a droop, and a
+       live booster turns the offset its coupling node keeps after an edge into settling error.
+     - blocker
+     - Both boosters sense fb against VREF with a PMOS pair, so nothing reads VOUT from VIN and no offset is
+       stored. Threshold sinks from ncas set dead bands of about 15 and 29 mV at fb, and the boosters are off
+       at rest.
+     - ``boost_rest`` prints the rest gains from VIN and from VOUT into voe and z, held to 1.5 and 5 uS by
+       rows of ``signoff/isora.toml``; ``psr`` at every corner with the boosters in; ``load_step`` settling
+       after both edges (in CI).
+   * - L2
+     - Widening the transconductor to bring it out of triode at ss, 105 C, 1.5 V raises the flat gain above
+       the zero and takes slow_cold under 45 degrees.
+     - major
+     - Node S is raised through the bias (wider MNV, longer RV, every pbias copy a 32/4 um unit, M1 40 um
+       wide), and the input pair is 1.5 um long.
+     - ``regulation`` prints S and the transconductor's drain-source margin at every corner and at the
+       crossings, with rows for the margin (50 mV) and for S at slow_cold (0.40 V) (in CI).
+   * - L3
+     - More flat loop gain cannot buy the missing PSR at 1 MHz without breaking the margin.
+     - major
+     - M2's drain follows the pass device's through a cascode whose gate sits one VSG below VOUT, and the tap
+       tree's drivers run from a filtered rail. The injection terms are budgeted by a split run.
+     - ``psr_split`` at slow_cold and at ss, 105 C, 1.5 V, recorded in the design notes; ``psr`` in both
+       configurations (in CI).
+   * - L4
+     - A current buffer for CC and the booster senses take the quiescent current over 100 uA.
+     - major
+     - CC goes to node S and costs no current; the booster tail is three bias units.
+     - ``iq`` at tt and ``core_iq`` on the extracted core (in CI).
+   * - L5
+     - CC through the error amplifier's mirror costs margin, a zero just above the fast_hot crossing leaves
+       no room for extraction, and 70 pF in one MIM device breaks MIM.g.
+     - minor
+     - CC into node S; RZ 2.6 kOhm with CZ 70 pF puts the zero near 0.9 MHz; CZ is ten 7 pF devices, in the
+       schematic and in the layout.
+     - ``loop`` with and without CC at every corner, recorded in the design notes; DRC of the core in
+       ``signoff/core.toml`` (in CI).

@@ -29,8 +29,7 @@ set devices {
     MLD   nmos  1.8   3     1   1  {yd ncas gnd gnd}
     MLO   nmos  2.1   3     1   1  {yo ncas gnd gnd}
     MDD   nmos  1     0.5   1   1  {yd yd gnd gnd}
-    MDV   nmos  3     0.5   1   1  {pd yd mdvs gnd}
-    MEN   nmos  6     0.5   1   1  {mdvs vout gnd gnd}
+    MDV   nmos  3     0.5   1   1  {pd yd gnd gnd}
     MPD   pmos  2     0.5   1   1  {pd pd vin vin}
     MPV   pmos  5.3   0.5   2   1  {voe pd vin vin}
     MPZ   pmos  13.4  0.5   2   1  {z pd vin vin}
@@ -46,7 +45,7 @@ set devices {
 # Rows from the bottom; each row drops its terminals into the channel below it.
 # PAIR is MA and MB interdigitated as dummy AA BB BB AA dummy.
 set rows {
-    {M3 M4 M5 M6 MDD MDV MEN MDO MOO MOZ MLD MLO MGM M1 MD MCS}
+    {M3 M4 M5 M6 MDD MDV MDO MOO MOZ MLD MLO MGM M1 MD MCS}
     {MTOP}
     {MT MBT MPL MPU MPD MPV MPZ M2}
     {PAIR MBF MBR MC MCD RZ R2}
@@ -55,7 +54,7 @@ set caps {CZ CFF CC CF}
 
 # Tracks of each channel from the bottom, net or net:width; the last channel serves the capacitors.
 set channels {
-    {gnd:3 ncas vb1 dg cas cb voe fvf_b gate cg pu yd yo pd z mdvs vout}
+    {gnd:3 ncas vb1 dg cas cb voe fvf_b gate cg pu yd yo pd z}
     {vin:3 pbias gate}
     {vin:3 pbias tail btail pu gate pd voe z m2d m2s}
     {vin:3 tail dg voe vref fb btail yd yo fvf_a cg m2d vout z m2s}

@@ -2,7 +2,7 @@
 .subckt core vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b
 xea vin gnd vref fb voe pbias ncas error_amp
 xbuf vin gnd voe gate vb1 pbias ncas vout fvf_a fvf_b z buffer
-xboost vin gnd fb vref voe z pbias ncas vout boost
+xboost vin gnd fb vref voe z pbias ncas boost
 
 * COMPENSATION
 * CC, 1 pF Miller capacitor from VOUT into node S

@@ -16,7 +16,6 @@ C {iopin.sym} -200 -440 0 0 {name=p5 lab=voe}
 C {iopin.sym} -200 -410 0 0 {name=p6 lab=z}
 C {ipin.sym} -200 -380 0 0 {name=p7 lab=pbias}
 C {ipin.sym} -200 -350 0 0 {name=p8 lab=ncas}
-C {ipin.sym} -200 -320 0 0 {name=p9 lab=vout}
 T {SENSE PAIR} 200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -420 0 0 {name=MBT l=4u w=96u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {three bias units: 7.8 uA} 340 -470 0 0 0.2 0.2 {}
@@ -69,21 +68,12 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -60 -160 0 1 {name=MDV l=0.5u w=3u ng=1 m=1 model
 T {x3 into the PMOS diode} -200 -120 0 0 0.2 0.2 {}
 N -80 -160 -110 -160 {lab=gnd}
 C {lab_pin.sym} -110 -160 0 0 {name=l15 lab=gnd}
+C {lab_pin.sym} -80 -130 0 0 {name=l16 lab=gnd}
 N -80 -190 -80 -290 {lab=pd}
 N -80 -290 -80 -300 {lab=pd}
 N 0 -330 0 -290 {lab=pd}
 N -80 -290 0 -290 {lab=pd}
 C {lab_pin.sym} -80 -290 0 0 {name=l19 lab=pd}
-N -80 -130 -80 -110 {lab=mdvs}
-N -80 -110 -80 -90 {lab=mdvs}
-C {lab_pin.sym} -80 -110 0 0 {name=l40 lab=mdvs}
-C {sg13g2_pr/sg13_hv_nmos.sym} -60 -60 0 1 {name=MEN l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {footer, off until VOUT passes about 0.5 V, so the push can't wind up voe at start-up} -420 -20 0 0 0.2 0.2 {}
-N -40 -60 -20 -60 {lab=vout}
-C {lab_pin.sym} -20 -60 0 1 {name=l41 lab=vout}
-N -80 -60 -110 -60 {lab=gnd}
-C {lab_pin.sym} -110 -60 0 0 {name=l42 lab=gnd}
-C {lab_pin.sym} -80 -30 0 0 {name=l16 lab=gnd}
 T {DROOP PUSH} -200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -330 0 1 {name=MPD l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -360 0 0 {name=l17 lab=vin}
