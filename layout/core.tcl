@@ -45,19 +45,19 @@ set devices {
 # Rows from the bottom; each row drops its terminals into the channel below it.
 # PAIR is MA and MB interdigitated as dummy AA BB BB AA dummy.
 set rows {
-    {M3 M4 M5 M6 MDD MDV MDO MOO MOZ MLD MLO MGM M1 MD MCS}
+    {MDD MDV MLD MLO MDO MOO MOZ M3 M4 M5 M6 MGM M1 MD MCS}
+    {MPD MPV MPZ MBT MT MPL MPU M2}
+    {MBF MBR PAIR MC MCD RZ R2}
     {MTOP}
-    {MT MBT MPL MPU MPD MPV MPZ M2}
-    {PAIR MBF MBR MC MCD RZ R2}
 }
 set caps {CZ CFF CC CF}
 
 # Tracks of each channel from the bottom, net or net:width; the last channel serves the capacitors.
 set channels {
     {gnd:3 ncas vb1 dg cas cb voe fvf_b gate cg pu yd yo pd z}
-    {vin:3 pbias gate}
     {vin:3 pbias tail btail pu gate pd voe z m2d m2s}
     {vin:3 tail dg voe vref fb btail yd yo fvf_a cg m2d vout z m2s}
+    {vin:3 pbias gate}
     {gnd:3 z vout fb fvf_b}
 }
 set ports {vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b}

@@ -1,11 +1,130 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and what was done. Figures name the run that gave
-them. "Sign-off run" is `signoff run signoff/isora.toml` at the commit named. "Exploration" is the same benches or
-a DC or AC run of one block, on a scratch copy of the netlists with the one change described; those copies are not
-kept.
+Failures met while building ISORA, each with its cause and what was done, newest first. Figures name the run that
+gave them. "Sign-off sim" is `signoff sim CONFIG BENCH --corner C` at the commit named, on the extracted core unless
+it says schematic. "Exploration" is the same benches on a scratch copy of the netlists with the one change described;
+those copies are not kept. The first cut's notes are at the end.
 
-## Loop compensation, three attempts
+## The revised loop
+The loop now follows the plan's revision 2. RZ (2.6 kOhm of rppd) and CZ (70 pF as ten 7 pF MIM devices) sit at voe,
+CC (1 pF) runs from VOUT into node S, CF is 0.15 pF and CFF 4.2 pF. Node S is raised through the bias, M2's drain
+follows the pass device's through a cascode, the tap tree's drivers run from a filtered rail, and two boosters act
+on the load step. Every locked row but the undershoot is met at every corner on the extracted core (sign-off sim at
+commit 81d6606, tables in the README).
+
+## CC at node S
+We ran the loop bench with and without CC on the schematic (exploration of commit dc1f896, whose loop differs from
+the final one only in a gate of the droop push that is off at rest). CC adds 11 to 28 degrees where the margin is
+lowest, and without it every corner misses 45 degrees.
+
+| Corner | Worst margin with CC | Worst margin without CC |
+|---|---|---|
+| tt | 60.9 deg (100 pF, 0.1 mA) | 44.0 deg (10 pF, 10 mA) |
+| slow_cold | 67.9 deg (100 pF, 0.1 mA) | 40.0 deg (0 pF, 1 mA) |
+| fast_hot | 52.1 deg (100 pF, 0.1 mA) | 43.7 deg (10 pF, 10 mA) |
+
+## RZ and the supply rejection
+With RZ shorted, the worst PSR to 1 MHz at 10 mA and 100 pF goes from -23.3 / -23.9 / -24.7 dB to -18.5 / -18.3 /
+-21.5 dB at tt / slow_cold / fast_hot (schematic, exploration of commit dc1f896). The zero near 0.9 MHz is what keeps
+the loop's gain at 1 MHz.
+
+## Injection split at 1 MHz
+`benches/psr_split.sp` holds VOUT still with a large bench capacitor at 10 mA and 100 pF and gives each block its own
+copy of the rail, then reads the current each path injects into VOUT per volt of ripple. The pass device's term holds
+its gds and the ripple its gate capacitance couples into the gate; the gate error is what the FVF and the bias leave
+on the gate; the tap tree is the ripple reaching fb through the switch gates. The bias and the core ripple together,
+because pbias tracks VIN by design. The sum agrees with the measured current within 2 %. |1+T| is from the loop
+bench at the same point (sign-off sim of psr_split and loop, extracted core, circuit of commit 81d6606).
+
+| Point | Pass device | Gate error | Tap tree | Sum | Measured | \|1+T\| at 1 MHz |
+|---|---|---|---|---|---|---|
+| tt | 4.41 mA/V, -33 deg | 4.05, 134 deg | 0.13, 92 deg | 1.07, 36 deg | 1.05 | 8.5 |
+| slow_cold | 6.85, -26 deg | 6.65, 144 deg | 0.11, 87 deg | 1.25, 52 deg | 1.23 | 4.8 |
+| fast_hot | 3.44, -35 deg | 3.08, 135 deg | 0.14, 92 deg | 0.70, 27 deg | 0.69 | 9.5 |
+| ss, 105 C, 1.5 V | 7.08, -20 deg | 7.31, 153 deg | 0.07, 86 deg | 1.01, 81 deg | 1.02 | 2.2 |
+| ff, 105 C, 1.5 V | 6.98, -17 deg | 5.96, 155 deg | 0.13, 89 deg | 1.43, 26 deg | 1.40 | 2.5 |
+
+The cascode turns the gate error round so that it cancels most of the pass device's term, and the filtered rail
+leaves the tap tree at a tenth of the rest. What is left is the imperfect cancellation, which is worst at ff, 105 C,
+1.5 V, where the worst PSR to 1 MHz is -18.6 dB.
+
+## Undershoot, three attempts
+The undershoot row is unmet after three attempts. Each was run at tt on the schematic (exploration, commit a79142c).
+
+1. The boosters of the plan's study G: sense pair on fb and VREF, droop side x12 into voe and x20 into z, overshoot
+   side x10 out of voe. Undershoot 236 mV at 0 pF and 144 mV at 100 pF. At 0 pF VOUT rang between 0.97 and 1.21 V
+   with a 60 to 90 ns period through the whole ramp. The booster is a relay with dead band around a path
+   (voe, transconductor, S, M1, gate, pass device) whose gain at 0 pF reaches into the GHz, so it limit-cycles.
+2. Less kick into voe (x8) and the overshoot side also pulling z (x20): 167 mV and 164 mV, and the release overshoot
+   fell from 432 to 350 mV. Kept. Smaller kicks (x4) helped 0 pF and hurt 100 pF (177 and 230 mV).
+3. Twice the sense tail with the thresholds scaled: 187 and 214 mV, worse.
+
+On the extracted core the same circuit gives 325 mV and 244 mV (sign-off sim of the circuit of commit 81d6606 at
+tt). The drawn core adds about 400 fF on the gate, 190 fF on voe and 680 fF on pbias through its long channel tracks,
+which slows the booster path further. An 80 mV undershoot needs the pass current to start rising within about 9 ns of
+the edge at 0 pF; the booster's sense, mirrors and the FVF take 30 to 50 ns. It stays listed with the best figures.
+
+## Limit cycle after start-up, slow and cold
+At slow_cold with 10 mA and 100 pF, VOUT swung between 0 and 1.43 V with a 140 ns period from the end of start-up
+onwards (sign-off sim of the startup bench, circuit of commit a79142c with the booster changes above). Each time node
+S rose, the class-AB pull-up MPU (40 um) lifted the gate in nanoseconds and turned the pass device off, VOUT fell to
+0 V, the droop booster and the error amplifier drove the gate back down and VOUT overshot to VIN. A 10 um MPU (about
+2 mA) ends the cycle; 20 um still cycles. The startup row went from 220 mV to 0.07 mV at slow_cold.
+
+## Start-up on slow input ramps, three attempts
+VOUT must not overshoot its settled value by more than 60 mV for VIN ramps of 1 us to 1 ms. At tt it overshoots by
+130 mV (100 us ramp) and 144 mV (1 ms ramp) at 10 mA. There are two causes. The bias and the error amplifier wake at
+VIN near 1.3 V, where the droop booster sees fb at 0 V and pushes voe and z hard, so VOUT overshoots to VIN. Between
+wake-up and VIN near 1.40 V the loop is also unstable at 10 mA (margin -80 to -133 deg at 1.30 to 1.38 V, tt): M2
+under its cascode leaves saturation and the FVF's gain turns over, and a slow ramp spends up to 100 us there.
+
+1. An NMOS in series with the droop mirror, gated by VOUT: the 100 us ramp went to 0.5 mV, the 1 ms ramp was
+   unchanged, the undershoot grew to 370 mV (extracted, tt, 12 mismatch samples at commit ccd14d0), and the
+   operating point of the loop bench at fast_hot fell back to a transient one that ended in a wrong state, because
+   the node between the two devices was undefined.
+2. The same NMOS as a footer under the mirror: the 100 us ramp stays fixed and every node is defined, but with the
+   push off until VOUT passes 0.5 V, voe climbs on the error amplifier's 7.8 uA alone, and at slow_cold VOUT came up
+   at 31 us, after the startup row's check at 30 us (1209 mV, sign-off sim at commit dc1f896). Removed.
+3. A longer cascode gate diode, so that M2's drain sits below VOUT: the loop is stable from 1.30 to 1.42 V (96 to
+   128 deg), but PSR to 1 MHz at slow_cold falls from -23.9 to -15.2 dB, because M2's ripple no longer matches the
+   pass device's. Rejected.
+
+The row stays listed. A fix needs the pass gate held at VIN until VIN is above about 1.45 V (an undervoltage lock
+with its own small reference), which costs current the budget has little of.
+
+## Mismatch
+Twelve mismatch samples at fast_hot, the loop's weakest corner, leave the phase margin between 50.9 and 53.2 deg at
+0.1 mA and 100 pF (nominal 52.0), and no point under 45 deg; the largest spread of any point is 2.1 deg (sign-off
+sim with a scratch configuration of 12 samples, extracted core of commit ccd14d0, whose loop differs from the final
+one only in the droop gate that is off at rest). Settling stayed under 3.9 mV in every sample.
+
+## Crossings
+We reran regulation, psr, loop, buffer_loop and load_step once at six crossings that no locked corner visits
+(extracted core of commit ccd14d0; load_step again at commit dc1f896 for the first two, after the series gate was
+replaced).
+
+| Crossing | Fails there |
+|---|---|
+| ss, 105 C, 1.5 V, wcs | undershoot 383 / 321 mV; the FVF loop at 10 mA has a return ratio of -77 dB with the wrong sign at low frequency, so buffer_loop measures no margin |
+| ff, 105 C, 1.5 V, bcs | worst PSR to 1 MHz -18.6 dB; undershoot 310 / 258 mV |
+| ss, -40 C, 1.5 V, bcs | undershoot only |
+| ff, 105 C, 1.8 V, wcs | undershoot only |
+| ff, -40 C, 1.8 V, bcs | undershoot only |
+| ss, 105 C, 1.8 V, wcs | undershoot only |
+
+The first two are corners of `signoff/crossings.toml`, with rows for each bench. Node S is above 0.40 V at the four
+hot crossings (0.41 to 0.44 V), where M1 still has room because the pass gate sits higher; the transconductor's
+margin is 67 mV at the least (ss, -40 C, 1.5 V, bcs).
+
+## Op points from a transient fallback
+With the series gate of attempt 1 above, ngspice's DC operating point failed at fast_hot on the schematic and fell
+back to a transient one, which settled in a wrong state (the loop's return ratio was -13 at 1 Hz). The gate is gone.
+In the mismatch and crossing runs of commit ccd14d0, gmin stepping failed in 21 of about 280 runs and 11 of them needed
+the transient fallback; their figures sit within their neighbours' spread. This is not yet understood and is listed.
+
+# First cut
+
+### Loop compensation, three attempts
 The phase_margin, buffer_phase_margin, psr_1meg, undershoot and settling rows are unmet after three attempts.
 
 1. CC alone (0.94 pF into the diode-side cascode source), as planned. The loop broken at vdrive and vout crossed
@@ -30,27 +149,27 @@ above the 10 MHz FVF pole at 10 mA, so it is unstable. The first cut therefore t
 stability. The second review reached the same figure (S2). The next attempt has to raise the FVF pole and the
 cascode-node pole well above 10 MHz at both load extremes, or add a transient path around voe.
 
-## VOUT collapses on the 10 mA edge
+### VOUT collapses on the 10 mA edge
 At tt with 100 pF, VOUT fell to 10 mV within 150 ns of the start of the edge, while the load had reached only
 1.7 mA, and it stayed there until the gate reached 0.78 V at 6.4 us (exploration, the load_step bench with the gate,
 voe and S saved). voe rose at 0.16 V/us over the whole edge, which is the 7.8 uA tail current into CD. The current that CC draws
 from the cascode node can turn the load mirror off, but nothing pulls voe up harder than the tail. The gate itself followed voe with no lag and S stayed at 0.28 V, so the FVF and the pass device
 are not what limits the edge.
 
-## PSR at 1 MHz
+### PSR at 1 MHz
 The supply reaches VOUT through the pass device's gds and through M2's. The FVF holds M2's current, so M2's gds
 becomes a gate error of gds2 / gm2 times the ripple, which the mirror multiplies by the pass-to-M2 ratio. At 1 MHz
 the loop has little gain left, and CD removes the Miller loop's gain at 10 mA, which had held the output impedance
 low there. Without CD PSR at 1 MHz was near -33 dB, on loops that were unstable (exploration, tt).
 
-## RZ-CZ at node S does nothing measurable
+### RZ-CZ at node S does nothing measurable
 RZ (31 kOhm) with CZ (5.4 pF) from S to ground moved the margins by under 3 degrees and PSR at 1 MHz by under
 0.3 dB against a token 2 um RZ-CZ (exploration, tt and slow_cold). Node S is held at low impedance by the FVF loop,
 so little signal current reaches the network. A zero that acts on the supply path needs a node of higher impedance,
 such as voe, where a series resistor with CD would make the zero of the thesis's condition 37b. It is left at S
 until that attempt.
 
-## Pass device 3 mm gives gm/gds 7.7 slow and hot at 1.5 V
+### Pass device 3 mm gives gm/gds 7.7 slow and hot at 1.5 V
 At ss, 105 C and 1.495 V with VOUT at 1.20 V, a 3 mm by 0.45 um pass carries 10 mA with gm/gds of 7.7, and 14.3 at
 slow_cold (exploration, DC sweep of the pass device alone). At 4 mm the figures are 11.4 and 21.2, so the pass is now
 4 mm (400 fingers of 10 um) and M2 is 0.8 mm. It is still not enough at ss, 105 C, 1.5 V, where PSR at 1 kHz is
@@ -59,11 +178,11 @@ slow_cold (exploration, DC sweep of the pass device alone). At 4 mm the figures 
 and at ff, 105 C, 1.8 V with wcs passives gave PSR at 1 MHz of -8.7 and -13.3 dB, margins down to 17.6 and 15.6 deg
 and undershoots of 1191 and 1196 mV, close to the worst of the locked corners (exploration).
 
-## Cascode reference too high
+### Cascode reference too high
 With the cascode reference diode at 1 um by 10 um, ncas sat at 1.36 V and the load mirror had 0.49 V across it, which
 cost voe swing. At 3 um long ncas is 1.0 V and the mirror drain 0.21 V (exploration, DC at tt).
 
-## Operating point lost in one mismatch sample
+### Operating point lost in one mismatch sample
 The trim bench's DC sweep found no operating point at tt for sample 9 and fell through to a transient operating point
 that failed (sign-off run before commit 9a6f6c4). The tap tree leaves nodes with no DC path when their switches are
 off. `rshunt=1e12` in the sign-off options gives every node 1 TOhm to ground, which is 1.2 pA at the output, and the
