@@ -1,5 +1,5 @@
 ISORA booster gains at rest
-.param vout_dc=1.2 voe_dc=0.94
+.param voe_dc=0.94
 .options method=gear reltol=1e-4
 .include ../build/netlist/boost.spice
 
@@ -8,11 +8,10 @@ ISORA booster gains at rest
 VSUP vin 0 DC {vdd} AC 0
 VREF vref 0 0.5
 VFB fb 0 DC 0.5 AC 0
-VOUT vout 0 DC {vout_dc} AC 0
 VVOE voe 0 {voe_dc}
 VZ z 0 {voe_dc}
 xbias vin 0 pbias ncas vb1 bias
-xboost vin 0 fb vref voe z pbias ncas vout boost
+xboost vin 0 fb vref voe z pbias ncas boost
 
 .control
 set num_threads = 1
@@ -29,7 +28,6 @@ echo "boost_vin_gain_us = $&vin_us"
 * VOUT at low frequency, where fb sees it through the divider
 alter vsup acmag = 0
 alter vfb acmag = 0.4167
-alter vout acmag = 1
 ac dec 10 1k 10meg
 let vout_gain = abs(i(vvoe)) + abs(i(vz))
 meas ac vout_to_voe max vout_gain from=1k to=10meg

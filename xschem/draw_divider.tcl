@@ -34,12 +34,16 @@ proc text {text x y {size "0.2 0.2"}} {
 }
 
 # DEVICES
-proc rppd {name x y p m width length note} {
+proc two_pin {symbol attributes x y p m note} {
     global sheet
-    lappend sheet "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name w=$width l=$length model=rppd body=gnd spiceprefix=X b=0 m=1}"
+    lappend sheet "C {sg13g2_pr/$symbol.sym} $x $y 0 0 {$attributes}"
     label $x [expr {$y - 30}] $p
     label $x [expr {$y + 30}] $m 1
     text $note [expr {$x + 20}] [expr {$y - 8}]
+}
+
+proc rppd {name x y p m width length note} {
+    two_pin rppd "name=$name w=$width l=$length model=rppd body=gnd spiceprefix=X b=0 m=1" $x $y $p $m $note
 }
 
 proc mos {type name x y d g s b width length note} {
@@ -55,11 +59,7 @@ proc mos {type name x y d g s b width length note} {
 }
 
 proc cmim {name x y top bottom width length note} {
-    global sheet
-    lappend sheet "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name model=cap_cmim w=$width l=$length m=1 spiceprefix=X}"
-    label $x [expr {$y - 30}] $top
-    label $x [expr {$y + 30}] $bottom 1
-    text $note [expr {$x + 20}] [expr {$y - 8}]
+    two_pin cap_cmim "name=$name model=cap_cmim w=$width l=$length m=1 spiceprefix=X" $x $y $top $bottom $note
 }
 
 proc wire_load {name x y net farads note} {

@@ -9,8 +9,8 @@ those copies are not kept. The first cut's notes are at the end.
 The loop now follows the plan's revision 2. RZ (2.6 kOhm of rppd) and CZ (70 pF as ten 7 pF MIM devices) sit at voe,
 CC (1 pF) runs from VOUT into node S, CF is 0.15 pF and CFF 4.2 pF. Node S is raised through the bias, M2's drain
 follows the pass device's through a cascode, the tap tree's drivers run from a filtered rail, and two boosters act
-on the load step. Every locked row but the undershoot is met at every corner on the extracted core (sign-off sim at
-commit 81d6606, tables in the README).
+on the load step. Every built locked row but the undershoot is met at every corner on the extracted core (CI at commit
+7a854aa, tables in the README).
 
 ## CC at node S
 We ran the loop bench with and without CC on the schematic (exploration of commit dc1f896, whose loop differs from
@@ -59,10 +59,13 @@ The undershoot row is unmet after three attempts. Each was run at tt on the sche
    fell from 432 to 350 mV. Kept. Smaller kicks (x4) helped 0 pF and hurt 100 pF (177 and 230 mV).
 3. Twice the sense tail with the thresholds scaled: 187 and 214 mV, worse.
 
-On the extracted core the same circuit gives 325 mV and 244 mV (sign-off sim of the circuit of commit 81d6606 at
-tt). The drawn core adds about 400 fF on the gate, 190 fF on voe and 680 fF on pbias through its long channel tracks,
-which slows the booster path further. An 80 mV undershoot needs the pass current to start rising within about 9 ns of
-the edge at 0 pF; the booster's sense, mirrors and the FVF take 30 to 50 ns. It stays listed with the best figures.
+On the extracted core the same circuit gave 325 mV and 244 mV at tt (sign-off sim at commit 81d6606). Removing the
+extracted wire capacitance in a scratch copy brought fast_hot at 0 pF from 310 back to 161 mV, and removing it net by
+net showed the booster's own sense and mirror nodes (yd, 62 fF, and pd, 67 fF) as the main cost, because they carry a
+few microamperes. The layout now places the booster devices at the row ends beside the spines and the MTOP row on
+top, which takes yd to 38 fF and pd to 32 fF and the undershoot to 192 to 256 mV at the locked corners (CI at commit
+7a854aa). An 80 mV undershoot needs the pass current to start rising within about 9 ns of the edge at 0 pF; the
+booster's sense, mirrors and the FVF take 30 to 50 ns. It stays listed with the best figures.
 
 ## Limit cycle after start-up, slow and cold
 At slow_cold with 10 mA and 100 pF, VOUT swung between 0 and 1.43 V with a 140 ns period from the end of start-up
@@ -73,8 +76,9 @@ S rose, the class-AB pull-up MPU (40 um) lifted the gate in nanoseconds and turn
 
 ## Start-up on slow input ramps, three attempts
 VOUT must not overshoot its settled value by more than 60 mV for VIN ramps of 1 us to 1 ms. At tt it overshoots by
-130 mV (100 us ramp) and 144 mV (1 ms ramp) at 10 mA. There are two causes. The bias and the error amplifier wake at
-VIN near 1.3 V, where the droop booster sees fb at 0 V and pushes voe and z hard, so VOUT overshoots to VIN. Between
+128 mV (100 us ramp) and 138 mV (1 ms ramp) at 10 mA, and at fast_hot by
+127 and 132 mV, while the 1 ms run at slow_cold and 10 mA stops with a timestep too small (CI at commit 7a854aa).
+There are two causes. The bias and the error amplifier wake at VIN near 1.3 V, where the droop booster sees fb at 0 V and pushes voe and z hard, so VOUT overshoots to VIN. Between
 wake-up and VIN near 1.40 V the loop is also unstable at 10 mA (margin -80 to -133 deg at 1.30 to 1.38 V, tt): M2
 under its cascode leaves saturation and the FVF's gain turns over, and a slow ramp spends up to 100 us there.
 
@@ -93,34 +97,47 @@ The row stays listed. A fix needs the pass gate held at VIN until VIN is above a
 with its own small reference), which costs current the budget has little of.
 
 ## Mismatch
-Twelve mismatch samples at fast_hot, the loop's weakest corner, leave the phase margin between 50.9 and 53.2 deg at
-0.1 mA and 100 pF (nominal 52.0), and no point under 45 deg; the largest spread of any point is 2.1 deg (sign-off
-sim with a scratch configuration of 12 samples, extracted core of commit ccd14d0, whose loop differs from the final
-one only in the droop gate that is off at rest). Settling stayed under 3.9 mV in every sample.
+Twelve mismatch samples at fast_hot, the loop's weakest corner, and at tt for the load step (sign-off sim with a scratch
+configuration of 12 samples, extracted core, circuit of commit 7a854aa):
+
+| Point | Nominal | Mean | Least to greatest |
+|---|---|---|---|
+| Phase margin, fast_hot, 100 pF, 0.1 mA | 51.2 deg | 50.7 deg | 46.1 to 53.2 deg |
+| Phase margin, fast_hot, other 8 points | | | 64.4 deg and above |
+| Undershoot, tt, 0 / 100 pF | 256 / 202 mV | 261 / 200 mV | 239 to 285 / 151 to 235 mV |
+| Undershoot, fast_hot, 0 / 100 pF | 246 / 212 mV | 260 / 210 mV | 236 to 293 / 167 to 243 mV |
+| Settling, tt and fast_hot | | | 2.4 mV at most |
+
+Every sample keeps 45 degrees, but the light-load point with 100 pF spreads by 7 degrees, against 2 degrees in the
+same run on commit ccd14d0, whose droop mirror had a series gate. The boosters' dead bands are the likely cause: at
+fast_hot the overshoot side already conducts a little at rest (2.1 uS from VOUT), and the pair's offset moves that
+from sample to sample.
 
 ## Crossings
-We reran regulation, psr, loop, buffer_loop and load_step once at six crossings that no locked corner visits
-(extracted core of commit ccd14d0; load_step again at commit dc1f896 for the first two, after the series gate was
-replaced).
+We reran regulation, psr, loop, buffer_loop and load_step once at six crossings that no locked corner visits (sign-off
+sim with a scratch configuration of these corners, extracted core, circuit of commit 7a854aa).
 
-| Crossing | Fails there |
-|---|---|
-| ss, 105 C, 1.5 V, wcs | undershoot 383 / 321 mV; the FVF loop at 10 mA has a return ratio of -77 dB with the wrong sign at low frequency, so buffer_loop measures no margin |
-| ff, 105 C, 1.5 V, bcs | worst PSR to 1 MHz -18.6 dB; undershoot 310 / 258 mV |
-| ss, -40 C, 1.5 V, bcs | undershoot only |
-| ff, 105 C, 1.8 V, wcs | undershoot only |
-| ff, -40 C, 1.8 V, bcs | undershoot only |
-| ss, 105 C, 1.8 V, wcs | undershoot only |
+| Crossing | Worst PSR to 1 MHz | Worst margin | Undershoot | Settling | Fails there |
+|---|---|---|---|---|---|
+| ss, 105 C, 1.5 V, wcs | -20.8 dB | 60.9 deg | 239 to 283 mV | 7.5 mV | undershoot; buffer_loop measures no margin at 10 mA |
+| ff, 105 C, 1.5 V, bcs | -18.5 dB | 53.1 deg | 216 to 246 mV | 1.5 mV | worst PSR, undershoot |
+| ss, -40 C, 1.5 V, bcs | -21.2 dB | 61.0 deg | 186 to 236 mV | 0.2 mV | undershoot |
+| ff, 105 C, 1.8 V, wcs | -24.0 dB | 57.7 deg | 215 to 252 mV | 2.1 mV | undershoot |
+| ff, -40 C, 1.8 V, bcs | -26.1 dB | 51.8 deg | 169 to 220 mV | 0.2 mV | undershoot |
+| ss, 105 C, 1.8 V, wcs | -23.1 dB | 58.6 deg | 236 to 287 mV | 3.5 mV | undershoot |
 
-The first two are corners of `signoff/crossings.toml`, with rows for each bench. Node S is above 0.40 V at the four
-hot crossings (0.41 to 0.44 V), where M1 still has room because the pass gate sits higher; the transconductor's
-margin is 67 mV at the least (ss, -40 C, 1.5 V, bcs).
+At ss, 105 C, 1.5 V and 10 mA the FVF's return ratio is about -77 dB at low frequency with the wrong sign, so the
+margin script refuses it; the transconductor and M2 are near the edge of saturation there. The first two crossings
+are corners of `signoff/crossings.toml`, with a row for each bench. Node S is above 0.40 V at the four hot crossings
+(0.41 to 0.44 V), where M1 still has room because the pass gate sits higher, and the transconductor's margin is 67 mV
+at the least (ss, -40 C, 1.5 V, bcs).
 
-## Op points from a transient fallback
-With the series gate of attempt 1 above, ngspice's DC operating point failed at fast_hot on the schematic and fell
-back to a transient one, which settled in a wrong state (the loop's return ratio was -13 at 1 Hz). The gate is gone.
-In the mismatch and crossing runs of commit ccd14d0, gmin stepping failed in 21 of about 280 runs and 11 of them needed
-the transient fallback; their figures sit within their neighbours' spread. This is not yet understood and is listed.
+## Operating points found by source stepping
+At ff, -40 C, 1.8 V with bcs passives, ngspice's gmin stepping failed in 5 of the 30 runs of the crossing set above
+and source stepping found the operating point; no run fell back to a transient operating point. In the same runs on
+commit ccd14d0, whose droop mirror had a series gate with an undefined node between the two devices, 11 runs needed
+the transient fallback, and on the schematic at fast_hot that fallback settled in a wrong state (the loop's return
+ratio was -13 at 1 Hz). The remaining cases are listed until their cause is known.
 
 # First cut
 
