@@ -43,11 +43,10 @@ is 474 by 280 um, of which 50,200 um2 is MIM (CZ as ten 7 pF devices, CFF, CC, C
 
 ## Results
 
-Worst figure of each locked row at each corner, from `signoff run signoff/isora.toml` in CI at commit 7a854aa, with the
+Worst figure of each locked row at each corner, from `signoff run signoff/isora.toml` in CI at commit 3980465, with the
 core extracted (Ext) and the other blocks from their schematics, under the locked rows' conditions: load 0.1, 1 and
 10 mA and 0, 10 and 100 pF where a row sweeps them, and 12 mismatch samples for the trim rows. The Sch column is the
-worst over the three corners with every block from its schematic (`signoff sim ... --schematic`, same circuit). The
-booster rows' bench was mended after that CI run, so their figures are from `signoff sim` of the same circuit.
+worst over the three corners with every block from its schematic (`signoff sim ... --schematic`, same circuit).
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Sch, worst | Status |
 |---|---|---|---|---|---|---|---|
