@@ -6,7 +6,7 @@ it says schematic. "Exploration" is the same benches on a scratch copy of the ne
 those copies are not kept. The first cut's notes are at the end.
 
 ## The revised loop
-The loop now follows the plan's revision 2. RZ (2.6 kOhm of rppd) and CZ (70 pF as ten 7 pF MIM devices) sit at voe,
+The loop now follows revision 2 of the ISORA architecture note (section "Revision 2: the loop after the first cut"). RZ (2.6 kOhm of rppd) and CZ (70 pF as ten 7 pF MIM devices) sit at voe,
 CC (1 pF) runs from VOUT into node S, CF is 0.15 pF and CFF 4.2 pF. Node S is raised through the bias, M2's drain
 follows the pass device's through a cascode, the tap tree's drivers run from a filtered rail, and two boosters act
 on the load step. Every built locked row but the undershoot is met at every corner on the extracted core (CI at commit
@@ -51,7 +51,7 @@ leaves the tap tree at a tenth of the rest. What is left is the imperfect cancel
 ## Undershoot, three attempts
 The undershoot row is unmet after three attempts. Each was run at tt on the schematic (exploration, commit a79142c).
 
-1. The boosters of the plan's study G: sense pair on fb and VREF, droop side x12 into voe and x20 into z, overshoot
+1. The boosters of study G in that section: sense pair on fb and VREF, droop side x12 into voe and x20 into z, overshoot
    side x10 out of voe. Undershoot 236 mV at 0 pF and 144 mV at 100 pF. At 0 pF VOUT rang between 0.97 and 1.21 V
    with a 60 to 90 ns period through the whole ramp. The booster is a relay with dead band around a path
    (voe, transconductor, S, M1, gate, pass device) whose gain at 0 pF reaches into the GHz, so it limit-cycles.
