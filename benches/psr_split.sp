@@ -5,12 +5,12 @@ ISORA supply injection split
 
 * SUPPLIES
 * Each block has its own copy of the rail, so its share of VOUT ripple can be driven alone.
+* The bias and the core share pbias, whose tracking of VIN is part of the design, so they share a rail.
 VSUP vsup 0 {vdd}
 RRAIL vsup vin 0.5
 VPASS vin_pass vin DC 0 AC 0
 VCORE vin_core vin DC 0 AC 0
 VDIV vin_div vin DC 0 AC 0
-VBIAS vin_bias vin DC 0 AC 0
 VREFSRC vref_src 0 0.50
 RREF vref_src vref 10k
 
@@ -22,7 +22,7 @@ ETRIM1 t1 0 vin_div 0 {floor(code/2) - 2*floor(code/4)}
 ETRIM0 t0 0 vin_div 0 {code - 2*floor(code/2)}
 
 * DUT
-xbias vin_bias 0 pbias ncas vb1 bias
+xbias vin_core 0 pbias ncas vb1 bias
 xcore vin_core 0 vout vref fb gate pbias ncas vb1 s s core
 xpass vin_pass gate vout pass_device
 xdiv vin_div vout 0 fb t4 t3 t2 t1 t0 divider
@@ -56,18 +56,15 @@ let const.gds = @n.xpass.xmp.nsg13_hv_pmos[gds]
 alter vpass acmag = 1
 alter vcore acmag = 1
 alter vdiv acmag = 1
-alter vbias acmag = 1
 ac lin 1 1meg 1meg
 let const.total = i(vhold)
 
 * ONE RAIL AT A TIME
-* The bias and the core share pbias, whose tracking of VIN is part of the design, so they ripple together.
 alter vpass acmag = 0
 alter vdiv acmag = 0
 ac lin 1 1meg 1meg
 let const.gate_core = v(gate)
 alter vcore acmag = 0
-alter vbias acmag = 0
 alter vdiv acmag = 1
 ac lin 1 1meg 1meg
 let const.gate_div = v(gate)

@@ -5,7 +5,6 @@ ISORA start-up overshoot over input ramps
 .param sim_step = {min(max(ramp/2000, 5n), 50n)}
 .csparam sim_stop={sim_stop}
 .csparam sim_step={sim_step}
-.csparam ramp={ramp}
 .options method=gear reltol=1e-4
 .include ../spice/isora.spice
 
