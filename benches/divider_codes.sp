@@ -15,7 +15,7 @@ vt1 t1 0 0
 vt0 t0 0 0
 iprobe fb 0 0
 
-xdut vin vout 0 fb t4 t3 t2 t1 t0 divider
+xdut vin vout 0 fb t4 t3 t2 t1 t0 tap16 divider
 
 .control
 set num_threads = 1

@@ -17,7 +17,7 @@ ETRIM1 t1 0 vin 0 {floor(code/2) - 2*floor(code/4)}
 ETRIM0 t0 0 vin 0 {code - 2*floor(code/2)}
 
 * DUT
-xdut vin 0 vdrive vout vref t4 t3 t2 t1 t0 fvf fvf isora_loop
+xdut vin 0 vdrive vout vref t4 t3 t2 t1 t0 fvf fvf tap16 pbias isora_loop
 
 * LOOP BREAK
 * The current goes into the node on the probe's plus side, and that node's voltage is taken

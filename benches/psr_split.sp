@@ -25,7 +25,7 @@ ETRIM0 t0 0 vin_div 0 {code - 2*floor(code/2)}
 xbias vin_core 0 pbias ncas vb1 bias
 xcore vin_core 0 vout vref fb gate pbias ncas vb1 s s core
 xpass vin_pass gate vout pass_device
-xdiv vin_div vout 0 fb t4 t3 t2 t1 t0 divider
+xdiv vin_div vout 0 fb t4 t3 t2 t1 t0 tap16 divider
 
 * AC HOLD
 * A large bench capacitor holds VOUT still at the test frequency, so each path's current can be read.

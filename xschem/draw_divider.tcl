@@ -73,7 +73,7 @@ proc wire_load {name x y net farads note} {
 # PORTS
 set y -400
 set port 0
-foreach {kind net} {iopin vin iopin vout iopin gnd opin fb ipin trim4 ipin trim3 ipin trim2 ipin trim1 ipin trim0} {
+foreach {kind net} {iopin vin iopin vout iopin gnd opin fb ipin trim4 ipin trim3 ipin trim2 ipin trim1 ipin trim0 opin tap16} {
     incr port
     lappend sheet "C {$kind.sym} -600 $y 0 0 {name=p$port lab=$net}"
     incr y 40
