@@ -2,12 +2,12 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := bias error_amp buffer boost pass_device divider
+LEAVES := bias error_amp buffer boost pass_device divider comparator level_shifter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 MAIN_BENCHES := regulation psr loop load_step startup iq
 
-.PHONY: all netlists layout rules plot typical test unit signoff clean
+.PHONY: all netlists cosim layout rules plot plots typical test unit signoff clean
 
 all: typical
 
@@ -24,6 +24,13 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/core.spice: build/netlist/error_amp.spice build/netlist/buffer.spice build/netlist/boost.spice spice/core.spice
 	cat $^ > $@
 
+# The search logic for ngspice's d_cosim
+cosim: build/cosim/trim_cosim.vvp
+
+build/cosim/trim_cosim.vvp: benches/trim_cosim.sv rtl/trim_search.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
 # Magic exits 0 on a Tcl error and waits for input without stdin, hence the redirect and the size test.
 layout: build/layout/core.gds
 
@@ -39,17 +46,23 @@ rules: build/layout/core.gds
 plot: build/layout/core.gds
 	klayout -zz -r layout/plot.py
 
+# The datasheet's curves, from runs of the extracted core
+plots: netlists cosim layout plot
+	tclsh doc/plots.tcl
+
 typical: netlists layout
 	signoff sim signoff/isora.toml $(MAIN_BENCHES) --corner tt
 
 unit:
 	python3 -m pytest -q tests
 	tclsh tests/loop_margin.test
+	tclsh tests/trim_fsm.test
+	tclsh tests/trim_flow.test
 
 CONFIGS := signoff/core.toml signoff/isora.toml signoff/crossings.toml
 
 # Every configuration runs, so one failure can't hide another's results
-signoff: netlists layout
+signoff: netlists cosim layout
 	failed=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || failed="$$failed $$config"; \

@@ -32,6 +32,7 @@ XCOUT vout 0 cap_cmim w=25.82u l=25.82u m={cout/1p}
 set num_threads = 1
 save v(vout)
 tran 2n 27u 0 10n
+wrdata load_step.dat v(vout)
 
 * rising edge
 meas tran rise_start find v(vout) at=5u

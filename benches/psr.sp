@@ -29,6 +29,7 @@ XCOUT vout 0 cap_cmim w=25.82u l=25.82u m={cout/1p}
 set num_threads = 1
 save v(vout)
 ac dec 50 10 100meg
+wrdata psr.dat vdb(vout)
 
 * 1 MHz is a sweep point, and a meas window may drop it by rounding, so the band is cut here
 let psr_band = vdb(vout) - 1000*(real(frequency) gt 1.0001e6)

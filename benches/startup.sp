@@ -32,6 +32,7 @@ set num_threads = 1
 save v(vout) v(xdut.xloop.xbias.rs)
 * uic starts every node at 0 V, so nothing begins in the regulating state
 tran 5n 220u 0 20n uic
+wrdata startup.dat v(vout)
 
 meas tran vout_early find v(vout) at=30u
 meas tran vout_late avg v(vout) from=200u to=220u

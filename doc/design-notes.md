@@ -5,6 +5,32 @@ gave them. "Sign-off sim" is `signoff sim CONFIG BENCH --corner C` at the commit
 it says schematic. "Exploration" is the same benches on a scratch copy of the netlists with the one change described;
 those copies are not kept. The first cut's notes are at the end.
 
+## Trim search
+The on-chip search compares a fixed code-16 tap of the divider with VREF, carries the code through five level
+shifters, and runs a successive-approximation state machine in the VOUT domain (d_cosim with Icarus in ngspice).
+
+- The first level shifter had equal PMOS in its latch and no capacitor. With VOUT still at 0 V both pull-downs are
+  off, and at slow_cold with a 1 ms VIN ramp the output came up at 0.36 V, neither state. MP1 is now four times MP2
+  and a PMOS gate capacitor ties node a to VIN, so the output comes up low at all three corners with 1 us and 1 ms
+  ramps and in all 30 samples at tt (sign-off sim of the level_shifter bench on the schematic).
+- While the comparator is disabled its first stage floats up to VIN and the pair's channels are strongly inverted.
+  At enable that charge kicks the shared VREF pin by 200 to 460 mV for about 0.12 us (comparator bench, schematic).
+  The state machine enables the comparator a full settling wait (6.4 us) before its first decision, so the kick has
+  died out before any decision. The onchip_trim bench prints the VOUT dip that follows the enable.
+- ngspice's meas keeps seven digits of an absolute time, so a delay taken as the difference of two absolute times
+  after a 1 ms ramp read 1 or 2 ns flat. The level-shifter bench measures each delay as one trig and targ interval.
+- Icarus 13 returned 1 from $isunknown on a concatenation of known bits, so the first reset test counted 6,083
+  unknowns on a correct design. The bench compares a reduction XOR with 1'bx instead.
+- The detailed router writes an empty report after a clean route, so an empty file can't tell a clean route from a
+  lost one. The flow script counts the report's entries and requires them to equal the router's last logged count.
+- Hold slack at the fast corner was 0.09 ns with the flow's hold margin at 0.1 ns. At 0.2 ns it is 0.20 ns and setup
+  moved by 15 ps.
+- A d_cosim model whose compiled file is missing prints "Unable to open input file", runs the analog part with the
+  logic absent, and ngspice exits 0. The onchip_trim bench therefore prints its figure only when the state machine
+  has raised done and dropped the comparator's enable, so a run without logic has no figure and fails.
+- The first error-split netlists put mm_ok=0 on subcircuit calls as well as on devices, and ngspice stopped on the
+  extra parameter. Only the kit's devices get it now.
+
 ## The revised loop
 The loop now follows revision 2 of the ISORA architecture note (section "Revision 2: the loop after the first cut"). RZ (2.6 kOhm of rppd) and CZ (70 pF as ten 7 pF MIM devices) sit at voe,
 CC (1 pF) runs from VOUT into node S, CF is 0.15 pF and CFF 4.2 pF. Node S is raised through the bias, M2's drain
