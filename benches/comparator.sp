@@ -34,9 +34,10 @@ ETAP tap 0 step_src 0 1
 * ENABLE
 VEN enable_src 0 PWL(0 0 2u 0 2.001u {vout_level} 462u {vout_level} 462.001u 0)
 REN enable_src enable 1k
+xshift vin vout 0 enable enable_vin level_shifter
 
 * DUT
-xdut vin_cmp vout_cmp 0 plus minus pbias enable out comparator
+xdut vin_cmp vout_cmp 0 plus minus pbias enable enable_vin out comparator
 
 * LOAD
 XMLP load out vout vout sg13_hv_pmos w=2u l=0.4u ng=1
@@ -83,7 +84,7 @@ meas tran t_fall when v(out)=$half fall=1 from=20u to=30u
 let delay = max(t_rise - 10u, t_fall - 20u)*1e6
 
 * WAKE-UP
-* Stage 1 starts from VIN, so out can pulse high after enable even with plus below minus
+* o1 runs ahead of the mirror while the tail ramps, so out can pulse high after enable even with plus below minus
 meas tran out_wake_max max v(out) from=2u to=10u
 let wake = 0
 if out_wake_max > $half

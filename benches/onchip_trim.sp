@@ -28,8 +28,8 @@ AOUT [done_d enable_d code4_d code3_d code2_d code1_d code0_d] [done enable code
 xdut vin 0 vout vref code4 code3 code2 code1 code0 enable high isora_trim
 
 * LOAD
-* the search runs at the light load; the heavy step follows at 80 us
-VSET iset 0 PWL(0 {ilight} 80u {ilight} 81u {iheavy})
+* the search runs at the light load; the heavy step follows at 100 us
+VSET iset 0 PWL(0 {ilight} 100u {ilight} 101u {iheavy})
 BLOAD vout 0 I = v(iset) * tanh(max(v(vout), 0)/0.05)
 .if (cout > 0)
 XCOUT vout 0 cap_cmim w=25.82u l=25.82u m={cout/1p}
@@ -38,15 +38,15 @@ XCOUT vout 0 cap_cmim w=25.82u l=25.82u m={cout/1p}
 .control
 set num_threads = 1
 save v(vout) v(vref) v(done) v(enable) v(vin) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-tran 5n 100u 0 20n uic
+tran 5n 120u 0 20n uic
 
-meas tran done_at_75u find v(done) at=75u
-meas tran enable_at_75u find v(enable) at=75u
+meas tran done_at_90u find v(done) at=90u
+meas tran enable_at_90u find v(enable) at=90u
 meas tran vout_before avg v(vout) from=36u to=40u
-meas tran vout_dip min v(vout) from=40u to=46.4u
-meas tran vout_light avg v(vout) from=76u to=80u
-meas tran vout_heavy avg v(vout) from=95u to=100u
-meas tran vin_end find v(vin) at=100u
+meas tran vout_dip min v(vout) from=40u to=49.6u
+meas tran vout_light avg v(vout) from=96u to=100u
+meas tran vout_heavy avg v(vout) from=115u to=120u
+meas tran vin_end find v(vin) at=120u
 
 * Trim pins in the VIN domain, read back as the code that the search holds
 let code = 0
@@ -61,7 +61,7 @@ foreach bit 4 3 2 1 0
 end
 
 * A search that never finished has no trimmed output, so nothing is printed
-if (done_at_75u > 0.6) & (enable_at_75u < 0.6)
+if (done_at_90u > 0.6) & (enable_at_90u < 0.6)
   let trimmed_error = 1000*max(abs(vout_light - 1.2), abs(vout_heavy - 1.2))
   echo "trimmed_error_mv = $&trimmed_error"
   echo "trim_code = $&code"

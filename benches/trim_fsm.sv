@@ -4,7 +4,7 @@ module trim_fsm;
 
     // CLOCK AND SEARCH
     localparam real CLOCK_PERIOD   = 100.0;    // ns, 10 MHz
-    localparam int  SETTLE_CYCLES  = 64;
+    localparam int  SETTLE_CYCLES  = 96;
     localparam int  SEARCH_CYCLES  = 5 * SETTLE_CYCLES;
     localparam int  SEARCH_SLACK   = 4;        // synchronisers and the output register
     localparam int  WATCHDOG       = SEARCH_CYCLES + 50;

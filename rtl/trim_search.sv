@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module trim_search #(
-    parameter int SETTLE_CYCLES = 64
+    parameter int SETTLE_CYCLES = 96  // 9.6 us, covers the comparator's wake-up at enable
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -44,7 +44,7 @@ module trim_search #(
 
     // SEARCH
     // Successive approximation from the MSB takes five decisions and a fixed 5 x SETTLE_CYCLES
-    // clocks (32 us at 10 MHz), where a step search from code 16 could need 16 steps. Each
+    // clocks (48 us at 10 MHz), where a step search from code 16 could need 16 steps. Each
     // decision sees its full settled step, and the short fixed time keeps the transistor-level
     // run in ngspice short. For a monotonic divider it ends on the largest code whose VOUT is not
     // above target. The two synchroniser cycles are part of the settling wait.
