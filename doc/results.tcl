@@ -1,3 +1,5 @@
+package require csv
+
 proc fail {message} {
     error "results: $message"
 }
@@ -47,7 +49,7 @@ proc read_values {path} {
     set values [dict create]
     set netlists [dict create]
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             fail "$path: unreadable line: $line"
         }
@@ -55,7 +57,7 @@ proc read_values {path} {
         if {![string is double -strict $value] || $where eq ""} {
             fail "$path: unreadable line: $line"
         }
-        set corner [lindex [split $where] 0]
+        set corner [string trimright [lindex [split $where] 0] ,]
         set found {}
         if {[dict exists $values $row $corner]} {
             set found [dict get $values $row $corner]
@@ -114,6 +116,22 @@ proc limit_text {row} {
     return [join $parts ", "]
 }
 
+# The netlist a figure comes from. The models kind marks every analog run "schematic", but the core
+# is extracted in each bench that holds it; the leaf benches run their own blocks' schematics.
+proc source_of {row netlist} {
+    set bench [lindex [split [dict get $row figure] .] 0]
+    switch -- $bench {
+        comparator - level_shifter - boost_rest {return "schematic"}
+        trim_fsm {return "RTL"}
+        trim_flow {return "routed"}
+        model {return "model, core extracted"}
+    }
+    if {$netlist eq "schematic"} {
+        return "core extracted"
+    }
+    return $netlist
+}
+
 # TABLE
 proc table {rows values netlists pending config} {
     set corners {}
@@ -153,7 +171,7 @@ proc table {rows values netlists pending config} {
             set status "$status, pending"
         }
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-        lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [dict get $netlists $name] | $status |"
+        lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [source_of $row [dict get $netlists $name]] | $status |"
     }
     return [join $lines \n]
 }

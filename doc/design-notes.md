@@ -13,10 +13,22 @@ shifters, and runs a successive-approximation state machine in the VOUT domain (
   off, and at slow_cold with a 1 ms VIN ramp the output came up at 0.36 V, neither state. MP1 is now four times MP2
   and a PMOS gate capacitor ties node a to VIN, so the output comes up low at all three corners with 1 us and 1 ms
   ramps and in all 30 samples at tt (sign-off sim of the level_shifter bench on the schematic).
-- While the comparator is disabled its first stage floats up to VIN and the pair's channels are strongly inverted.
-  At enable that charge kicks the shared VREF pin by 200 to 460 mV for about 0.12 us (comparator bench, schematic).
-  The state machine enables the comparator a full settling wait (6.4 us) before its first decision, so the kick has
-  died out before any decision. The onchip_trim bench prints the VOUT dip that follows the enable.
+- While the comparator was disabled its first stage floated up to VIN and the pair's channels were strongly inverted.
+  At enable that charge kicked the shared VREF pin by 200 to 460 mV for about 0.12 us (comparator bench), and VOUT
+  dipped by 49 to 58 mV as the search started (onchip_trim, tt, four samples). The tail is now parked at ground by
+  a VIN-domain enable from a sixth level shifter and ramped at enable by a 5.4 pF capacitor, the switch sits at MT's
+  drain so pbias does not step, and the pair is 2 um long to halve its gate charge. The VREF kick is 2.4 to 4.7 mV
+  and the VOUT dip 6 to 10 mV (tt and slow_cold). The rest is the pair's gate charge that follows the tail ramp into
+  tap16. The comparator's output then stays high for up to 5.8 us at slow_cold, so the search waits 96 clocks
+  (9.6 us) for each decision instead of 64.
+- A tail parked at ground and ramped by MT alone (about 0.85 V/us) still kicked VREF by 15 mV, because the pair's
+  gate-to-tail capacitance stays near 1.1 pF a side from 0 to 1.1 V. A source-side tail switch let MT's channel form
+  at enable and stepped pbias by 2.7 mV, so the regulator dipped 12 mV. Both were replaced as above.
+- The model's amplifier supply term, fitted at 1 kHz alone, left 0.76 dB of disagreement at 100 kHz at fast_hot,
+  where the real part of the supply current into voe falls by about 10 % by 100 kHz. It is a lead-lag fitted at both
+  1 kHz and 100 kHz now (0.05 dB).
+- An ngspice note on stderr ("Starting dynamic gmin stepping") landed inside a printed divider ratio, and the
+  characteriser's garbled-value check stopped the run. Its stderr goes to a file of its own now.
 - ngspice's meas keeps seven digits of an absolute time, so a delay taken as the difference of two absolute times
   after a 1 ms ramp read 1 or 2 ns flat. The level-shifter bench measures each delay as one trig and targ interval.
 - Icarus 13 returned 1 from $isunknown on a concatenation of known bits, so the first reset test counted 6,083
