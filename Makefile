@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 MAIN_BENCHES := regulation psr loop load_step startup iq
 
-.PHONY: all netlists cosim model layout rules plot plots records records-psr records-load-step records-trim typical test unit signoff clean
+.PHONY: all netlists cosim layout rules plot plots records records-psr records-load-step records-trim typical test unit signoff clean
 
 all: typical
 
@@ -31,26 +31,19 @@ build/cosim/trim_cosim.vvp: benches/trim_cosim.sv rtl/trim_search.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-# The Verilog-A model
-model: build/model/isora.osdi
-
-build/model/isora.osdi: model/isora.va
-	@mkdir -p build/model
-	openvaf model/isora.va -o $@
-
 # Model records too long for CI, written to doc/records/
 RECORDS_CONFIG := signoff/isora.toml
 
-records-psr: netlists model layout
+records-psr: netlists layout
 	tclsh model/records.tcl -config $(RECORDS_CONFIG) psr
 
-records-load-step: netlists model layout
+records-load-step: netlists layout
 	tclsh model/records.tcl -config $(RECORDS_CONFIG) load_step
 
-records-trim: netlists model layout
+records-trim: netlists layout
 	tclsh model/records.tcl -config $(RECORDS_CONFIG) trim
 
-records: netlists model layout
+records: netlists layout
 	tclsh model/records.tcl -config $(RECORDS_CONFIG)
 
 # Magic exits 0 on a Tcl error and waits for input without stdin, hence the redirect and the size test.
@@ -86,7 +79,7 @@ unit:
 CONFIGS := signoff/core.toml signoff/isora.toml signoff/crossings.toml
 
 # Every configuration runs, so one failure can't hide another's results
-signoff: netlists cosim model layout
+signoff: netlists cosim layout
 	failed=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || failed="$$failed $$config"; \

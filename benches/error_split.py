@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim_bench import BenchError, deck, pick, simulate  # noqa: E402
+from trim_bench import BenchError, deck, pick, signoff_paths, simulate  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from trim.isora_trim import NOMINAL_CODE, TARGET_V  # noqa: E402
@@ -68,12 +67,8 @@ def figures(runs):
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as missing:
-        sys.exit(f"error_split: {missing} is not set")
+    header, netlist, folder = signoff_paths("error_split")
+    header = header.resolve()
     regulator = Path("spice/isora.spice").resolve()
 
     try:

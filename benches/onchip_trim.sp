@@ -37,7 +37,7 @@ XCOUT vout 0 cap_cmim w=25.82u l=25.82u m={cout/1p}
 
 .control
 set num_threads = 1
-save v(vout) v(vref) v(done) v(enable) v(vin) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(vout) v(done) v(enable) v(vin) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 tran 5n 120u 0 20n uic
 
 meas tran done_at_90u find v(done) at=90u

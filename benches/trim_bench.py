@@ -152,13 +152,17 @@ def figures(deck_a, code, deck_b):
     }
 
 
-def main():
+def signoff_paths(bench):
+    """Header, netlist and run folder that signoff hands a command bench."""
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                Path(os.environ["SIGNOFF_DIR"]).resolve())
     except KeyError as missing:
-        sys.exit(f"trim_bench: {missing} is not set")
+        sys.exit(f"{bench}: {missing} is not set")
+
+
+def main():
+    header, netlist, folder = signoff_paths("trim_bench")
     regulator = Path("spice/isora.spice").resolve()
 
     try:

@@ -79,26 +79,14 @@ foreach load 10m 0.1m
   echo "vref_op = $&vref_op"
 end
 alter VSET dc = 10m
-
-* ONE EXCITATION A RUN
-alter VSUP acmag = 1
-ac dec 10 10 100meg
-wrdata core_vin.txt v(vin) v(vref) v(vout) v(xdut.xcore.voe) v(xdut.gate) v(xdut.fb) i(VOUTSRC) i(VVOESRC)
-alter VSUP acmag = 0
-alter VREFSRC acmag = 1
-ac dec 10 10 100meg
-wrdata core_vref.txt v(vin) v(vref) v(vout) v(xdut.xcore.voe) v(xdut.gate) v(xdut.fb) i(VOUTSRC) i(VVOESRC)
-alter VREFSRC acmag = 0
-alter VVOESRC acmag = 1
-ac dec 10 10 100meg
-wrdata core_voe.txt v(vin) v(vref) v(vout) v(xdut.xcore.voe) v(xdut.gate) v(xdut.fb) i(VOUTSRC) i(VVOESRC)
-alter VVOESRC acmag = 0
-alter VOUTSRC acmag = 1
-ac dec 10 10 100meg
-wrdata core_vout.txt v(vin) v(vref) v(vout) v(xdut.xcore.voe) v(xdut.gate) v(xdut.fb) i(VOUTSRC) i(VVOESRC)
-.endc
-.end
 }
+
+    # ONE EXCITATION A RUN
+    set vectors "v(vin) v(vref) v(vout) v(xdut.xcore.voe) v(xdut.gate) v(xdut.fb) i(VOUTSRC) i(VVOESRC)"
+    foreach {source table} {VSUP core_vin VREFSRC core_vref VVOESRC core_voe VOUTSRC core_vout} {
+        append text "alter $source acmag = 1\nac dec 10 10 100meg\nwrdata $table.txt $vectors\nalter $source acmag = 0\n"
+    }
+    append text ".endc\n.end\n"
     return $text
 }
 

@@ -240,16 +240,10 @@ proc fit_rz_cz {conductance low_point low_frequency high_point high_frequency} {
 # I = top (1 + tanh((x - band) / width)) / 2 through a rising curve: top at its largest x,
 # band where it crosses half of top, width from the 25 % and 75 % crossings.
 proc crossing {xs ys level} {
-    for {set index 1} {$index < [llength $xs]} {incr index} {
-        set y0 [lindex $ys $index-1]
-        set y1 [lindex $ys $index]
-        if {($y0 - $level) * ($y1 - $level) <= 0 && $y0 != $y1} {
-            set x0 [lindex $xs $index-1]
-            set x1 [lindex $xs $index]
-            return [expr {$x0 + ($level - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
-        }
+    if {[catch {interpolate $ys $xs $level} x]} {
+        error "the curve never crosses $level"
     }
-    error "the curve never crosses $level"
+    return $x
 }
 
 proc fit_smooth_step {xs ys} {
