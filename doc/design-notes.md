@@ -51,7 +51,7 @@ on the load step. Every built locked row but the undershoot is met at every corn
 7a854aa, tables in the README).
 
 ## CC at node S
-We ran the loop bench with and without CC on the schematic (exploration of commit dc1f896, whose loop differs from
+The loop bench was run with and without CC on the schematic (exploration of commit dc1f896, whose loop differs from
 the final one only in a gate of the droop push that is off at rest). CC adds 11 to 28 degrees where the margin is
 lowest, and without it every corner misses 45 degrees.
 
@@ -85,6 +85,11 @@ bench at the same point (sign-off sim of psr_split and loop, extracted core, cir
 The cascode turns the gate error round so that it cancels most of the pass device's term, and the filtered rail
 leaves the tap tree at a tenth of the rest. What is left is the imperfect cancellation, which is worst at ff, 105 C,
 1.5 V, where the worst PSR to 1 MHz is -18.6 dB.
+
+The pass device's length moves the cancellation. With the pass device at 0.6 um instead of 0.45 um, the model bench
+at tt gave a worst transistor PSR to 1 MHz of -25.0 dB, and with 0.4 um -22.4 dB (sign-off sim of the model bench on
+a copy of commit 2de8fae with the one length changed, extracted core). Neither was run at ff, 105 C, 1.5 V, nor
+against the margin, headroom and undershoot rows, so the length stays at 0.45 um for now.
 
 ## Undershoot, three attempts
 The undershoot row is unmet after three attempts. Each was run at tt on the schematic (exploration, commit a79142c).
@@ -152,7 +157,7 @@ fast_hot the overshoot side already conducts a little at rest (2.1 uS from VOUT)
 from sample to sample.
 
 ## Crossings
-We reran regulation, psr, loop, buffer_loop and load_step once at six crossings that no locked corner visits (sign-off
+Regulation, psr, loop, buffer_loop and load_step were rerun once at six crossings that no locked corner visits (sign-off
 sim with a scratch configuration of these corners, extracted core, circuit of commit 7a854aa).
 
 | Crossing | Worst PSR to 1 MHz | Worst margin | Undershoot | Settling | Fails there |
