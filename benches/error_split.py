@@ -68,7 +68,6 @@ def figures(runs):
 
 def main():
     header, netlist, folder = signoff_paths("error_split")
-    header = header.resolve()
     regulator = Path("spice/isora.spice").resolve()
 
     try:

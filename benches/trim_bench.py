@@ -155,8 +155,7 @@ def figures(deck_a, code, deck_b):
 def signoff_paths(bench):
     """Header, netlist and run folder that signoff hands a command bench."""
     try:
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                Path(os.environ["SIGNOFF_DIR"]).resolve())
+        return tuple(Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as missing:
         sys.exit(f"{bench}: {missing} is not set")
 
@@ -180,7 +179,7 @@ def main():
         code = trim_code(mean_vout(deck_a, NOMINAL_CODE), step=step)
 
         # CHECK AT THE CORNER
-        deck_b = simulate(deck(header.resolve(), netlist, regulator, code, code), "trim_b", folder)
+        deck_b = simulate(deck(header, netlist, regulator, code, code), "trim_b", folder)
         results = figures(deck_a, code, deck_b)
     except (BenchError, ValueError, OSError) as error:
         sys.exit(f"trim_bench: {error}")

@@ -36,7 +36,7 @@ that the tail ramp pushes into VREF at enable} 100 -380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -420 0 0 {name=l5 lab=plus}
 C {lab_pin.sym} 300 -420 0 1 {name=l6 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -420 0 0 {name=M2 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {matched to M1, common centroid} 560 -440 0 0 0.2 0.2 {}
+T {matched to M1; to be drawn common centroid (only the core is drawn)} 560 -440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -420 0 0 {name=l7 lab=minus}
 C {lab_pin.sym} 540 -420 0 1 {name=l8 lab=tail}
 N 300 -390 300 -300 {lab=d1}
