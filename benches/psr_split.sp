@@ -23,7 +23,7 @@ ETRIM0 t0 0 vin_div 0 {code - 2*floor(code/2)}
 
 * DUT
 xbias vin_core 0 pbias ncas vb1 bias
-xcore vin_core 0 vout vref fb gate pbias ncas vb1 s s core
+xcore vin_core 0 vout vref fb gate pbias ncas vb1 s s 0 core
 xpass vin_pass gate vout pass_device
 xdiv vin_div vout 0 fb t4 t3 t2 t1 t0 tap16 divider
 

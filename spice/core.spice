@@ -1,8 +1,12 @@
 * ISORA core: error amplifier, buffer, boosters and the compensation capacitors
-.subckt core vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b
+.subckt core vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b hold
 xea vin gnd vref fb voe pbias ncas error_amp
 xbuf vin gnd voe gate vb1 pbias ncas vout fvf_a fvf_b z buffer
 xboost vin gnd fb vref voe z pbias ncas boost
+
+* DRIVE HOLD
+* Holds voe, and CZ through RZ, at no-drive while the supervisor locks the regulator out
+XMHOLD voe hold gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
 
 * COMPENSATION
 * CC, 1 pF Miller capacitor from VOUT into node S
