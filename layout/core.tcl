@@ -13,6 +13,7 @@ set devices {
     RZ    rppd  2     20    -   -  {voe z}
     CZ    cmim  68.3  68.3  10  2  {z gnd}
     MGM   nmos  40    0.5   4   1  {fvf_b voe gnd gnd}
+    MHOLD nmos  4     0.5   1   1  {voe hold gnd gnd}
     M1    nmos  40    1     4   1  {gate vb1 fvf_b gnd}
     M2    pmos  800   0.45  80  1  {m2d gate m2s vin}
     R2    rppd  10    12    -   -  {vin m2s}
@@ -45,7 +46,7 @@ set devices {
 # Rows from the bottom; each row drops its terminals into the channel below it.
 # PAIR is MA and MB interdigitated as dummy AA BB BB AA dummy.
 set rows {
-    {MDD MDV MLD MLO MDO MOO MOZ M3 M4 M5 M6 MGM M1 MD MCS}
+    {MDD MDV MLD MLO MDO MOO MOZ M3 M4 M5 M6 MHOLD MGM M1 MD MCS}
     {MPD MPV MPZ MBT MT MPL MPU M2}
     {MBF MBR PAIR MC MCD RZ R2}
     {MTOP}
@@ -54,13 +55,13 @@ set caps {CZ CFF CC CF}
 
 # Tracks of each channel from the bottom, net or net:width; the last channel serves the capacitors.
 set channels {
-    {gnd:3 ncas vb1 dg cas cb voe fvf_b gate cg pu yd yo pd z}
+    {gnd:3 ncas vb1 dg cas cb hold voe fvf_b gate cg pu yd yo pd z}
     {vin:3 pbias tail btail pu gate pd voe z m2d m2s}
     {vin:3 tail dg voe vref fb btail yd yo fvf_a cg m2d vout z m2s}
     {vin:3 pbias gate}
     {gnd:3 z vout fb fvf_b}
 }
-set ports {vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b}
+set ports {vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b hold}
 
 # RULES
 set wire 0.38         ;# signal wires and via pads; 0.38 squared meets the 0.144 um2 area of Metal2-4

@@ -91,24 +91,31 @@ at tt gave a worst transistor PSR to 1 MHz of -25.0 dB, and with 0.4 um -22.4 dB
 a copy of commit 2de8fae with the one length changed, extracted core). Neither was run at ff, 105 C, 1.5 V, nor
 against the margin, headroom and undershoot rows, so the length stays at 0.45 um for now.
 
-## Undershoot, three attempts
-The undershoot row is unmet after three attempts. Each was run at tt on the schematic (exploration, commit a79142c).
+## Undershoot, out of reach
+The undershoot row (80 mV for the 0.1 to 10 mA step with 1 us edges) is out of reach in this architecture, and it
+stays printed as unmet with its best figure: 192 to 256 mV on the extracted core at the locked corners (CI at
+commit cd6f6a7). Three records of attempts under `doc/attempts/` give what was changed, the runs and the figures.
 
-1. The boosters of study G in that section: sense pair on fb and VREF, droop side x12 into voe and x20 into z, overshoot
-   side x10 out of voe. Undershoot 236 mV at 0 pF and 144 mV at 100 pF. At 0 pF VOUT rang between 0.97 and 1.21 V
-   with a 60 to 90 ns period through the whole ramp. The booster is a relay with dead band around a path
-   (voe, transconductor, S, M1, gate, pass device) whose gain at 0 pF reaches into the GHz, so it limit-cycles.
-2. Less kick into voe (x8) and the overshoot side also pulling z (x20): 167 mV and 164 mV, and the release overshoot
-   fell from 432 to 350 mV. Kept. Smaller kicks (x4) helped 0 pF and hurt 100 pF (177 and 230 mV).
-3. Twice the sense tail with the thresholds scaled: 187 and 214 mV, worse.
+- `undershoot_boosters.md`: current-mode boosters that push charge into voe and CZ past a dead band on fb.
+- `undershoot_boosters_scaled.md`: the boosters' gains and sense tail scaled both ways, and their nodes shortened
+  in the layout.
+- `undershoot_around_cz.md`: paths that take CZ out of the edge (a direct sink into node S, current-buffer Miller in
+  place of CZ, a larger CC at S with a smaller CZ, a load-adaptive tail).
 
-On the extracted core the same circuit gave 325 mV and 244 mV at tt (sign-off sim at commit 81d6606). Removing the
-extracted wire capacitance in a scratch copy brought fast_hot at 0 pF from 310 back to 161 mV, and removing it net by
-net showed the booster's own sense and mirror nodes (yd, 62 fF, and pd, 67 fF) as the main cost, because they carry a
-few microamperes. The layout now places the booster devices at the row ends beside the spines and the MTOP row on
-top, which takes yd to 38 fF and pd to 32 fF and the undershoot to 192 to 256 mV at the locked corners (CI at commit
-7a854aa). An 80 mV undershoot needs the pass current to start rising within about 9 ns of the edge at 0 pF; the
-booster's sense, mirrors and the FVF take 30 to 50 ns. It stays listed with the best figures.
+The charge sets the limit. Through the 1 us edge voe must climb from about 0.72 to 0.94 V, and node z follows it
+within 10 to 50 mV, so about 70 pF x 0.22 V = 15 pC goes into CZ within the edge, an average of 15 uA. The error
+amplifier gives about 6 uA of it, so the boosters must carry the rest, and they do so only while fb sits 35 to 80 mV
+below VREF, which is 85 to 190 mV at VOUT. Output capacitance does not help, since it only delays the same charge
+deficit. CZ cannot shrink, because the 21 to 1 spread of Gm2 from 0.1 to 10 mA sets both the zero (light load with
+100 pF) and the flat gain above it (heavy load against the FVF's pole near 10 MHz). The paths around CZ lose margin,
+regulation or sign, as the third record shows. An 80 mV undershoot at 0 pF needs the pass current to start rising
+within about 9 ns of the edge, while the booster's sense, mirrors and the FVF take 30 to 50 ns.
+
+The extracted core adds 30 to 90 mV to the schematic's figure. Removing the extracted wire capacitance net by net in
+a scratch copy showed the booster's own sense and mirror nodes (yd, 62 fF, and pd, 67 fF) as the main cost, because
+they carry a few microamperes (a scratch copy of the extracted netlist at commit 81d6606, in which fast_hot at 0 pF went from 310 to 161 mV without it).
+The layout now places the booster devices at the row ends beside the spines, which takes yd to 38 fF and pd to
+32 fF (commit 7a854aa).
 
 ## Limit cycle after start-up, slow and cold
 At slow_cold with 10 mA and 100 pF, VOUT swung between 0 and 1.43 V with a 140 ns period from the end of start-up
