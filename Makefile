@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := bias error_amp buffer boost pass_device divider comparator level_shifter
+LEAVES := bias supervisor error_amp buffer boost pass_device divider comparator level_shifter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 MAIN_BENCHES := regulation psr loop load_step startup iq

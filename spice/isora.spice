@@ -5,7 +5,8 @@
 * tap16 and pbias reach the trim comparator.
 .subckt isora_loop vin gnd vdrive vout vref trim4 trim3 trim2 trim1 trim0 fvf_a fvf_b tap16 pbias
 xbias vin gnd pbias ncas vb1 bias
-xcore vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b gnd core
+xsup vin gnd vref gate hold pbias vref_soft supervisor
+xcore vin gnd vout vref_soft fb gate pbias ncas vb1 fvf_a fvf_b hold core
 xpass vin gate vdrive pass_device
 xdiv vin vout gnd fb trim4 trim3 trim2 trim1 trim0 tap16 divider
 
