@@ -1,14 +1,18 @@
 ISORA lockout thresholds
-.param iload=10m cout=0 code=16
+.param iload=100u cout=0 code=16
 .options method=gear reltol=1e-4
 .include ../spice/isora.spice
 
 * SUPPLY AND REFERENCE
 * Up from 0 V to just below the thresholds, then through both at 0.5 mV/us, where the comparator's delay costs about 2 mV of VIN
-VSUP vsup 0 PWL(0 0 10u 1.40 20u 1.40 220u 1.50 240u 1.50 440u 1.40)
-RRAIL vsup vin 0.5
+VSUP vsup 0 PWL(0 0 10u 1.44 20u 1.44 100u 1.48 102u 1.50 122u 1.50 132u 1.45 212u 1.41)
+RRAIL vrip vin 0.5
 VREFSRC vref_src 0 0.50
 RREF vref_src vref 10k
+
+* RIPPLE
+* 40 mV at 100 kHz on the 1.50 V plateau takes VIN down to 1.46 V, above the highest falling threshold allowed
+BRIPPLE vrip vsup V = (time > 103u && time < 121u) ? 0.04*sin(2*3.14159265*100k*(time - 103u)) : 0
 
 * TRIM CODE
 ETRIM4 t4 0 vin 0 {floor(code/16) - 2*floor(code/32)}
@@ -21,6 +25,8 @@ ETRIM0 t0 0 vin 0 {code - 2*floor(code/2)}
 xdut vin 0 vout vref t4 t3 t2 t1 t0 isora
 
 * LOAD
+* The thresholds are taken at 0.1 mA, where the loop is stable at every VIN. The loop's margin at 10 mA near the
+* falling threshold has a row of its own on the loop bench.
 BLOAD vout 0 I = {iload} * tanh(max(v(vout), 0)/0.05)
 .if (cout > 0)
 XCOUT vout 0 cap_cmim w=25.82u l=25.82u m={cout/1p}
@@ -37,16 +43,22 @@ XPROBE probe_d probe_g probe_s probe_s sg13_hv_pmos w=16u l=4u ng=1 m=1
 set num_threads = 1
 save v(vin) v(vout) v(xdut.xloop.hold) v(xdut.xloop.gate) v(xdut.xloop.xsup.tail) @n.xprobe.nsg13_hv_pmos[vdss]
 * uic starts every node at 0 V, so the lockout has to find its own state
-tran 20n 440u 0 50n uic
+tran 20n 212u 0 50n uic
 
 * hold is at VIN in lockout and at ground once released
 meas tran t_release when v(xdut.xloop.hold)=0.7 fall=1
 meas tran rise_vin find v(vin) when v(xdut.xloop.hold)=0.7 fall=1
-meas tran t_lock when v(xdut.xloop.hold)=0.7 rise=1 td=230u
-meas tran fall_vin find v(vin) when v(xdut.xloop.hold)=0.7 rise=1 td=230u
+meas tran t_lock when v(xdut.xloop.hold)=0.7 rise=1 td=125u
+meas tran fall_vin find v(vin) when v(xdut.xloop.hold)=0.7 rise=1 td=125u
 let gate_drop = v(vin) - v(xdut.xloop.gate)
 meas tran gate_drop_max max gate_drop from=0 to=$&t_release
 meas tran vout_locked max v(vout) from=0 to=$&t_release
+meas tran ripple_hold max v(xdut.xloop.hold) from=103u to=122u
+
+* VOUT from 1.45 V down to the lockout, where an unstable loop would ring
+let t_window = t_lock - 0.5u
+meas tran window_high max v(vout) from=135u to=$&t_window
+meas tran window_low min v(vout) from=135u to=$&t_window
 let tail_vsd = v(vin) - v(xdut.xloop.xsup.tail)
 meas tran tail_vsd_fall find tail_vsd at=$&t_lock
 meas tran tail_vdsat_fall find @n.xprobe.nsg13_hv_pmos[vdss] at=$&t_lock
@@ -61,5 +73,8 @@ echo "hysteresis_mv = $&hysteresis"
 echo "gate_hold_mv = $&gate_hold"
 echo "vout_locked_mv = $&vout_held"
 echo "tail_margin_mv = $&tail_margin"
+echo "ripple_hold_v = $&ripple_hold"
+let window_ripple = 1000*(window_high - window_low)
+echo "window_ripple_mv = $&window_ripple"
 .endc
 .end

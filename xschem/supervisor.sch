@@ -17,13 +17,13 @@ C {opin.sym} 0 -700 0 0 {name=p5 lab=hold}
 C {ipin.sym} 0 -670 0 0 {name=p6 lab=pbias}
 C {opin.sym} 0 -640 0 0 {name=p7 lab=vref_soft}
 T {DIVIDER} 200 -840 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 240 -700 0 0 {name=RA w=0.5u l=61u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 -700 0 0 {name=RA w=0.5u l=58u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {shorted by MH once released:
-about 35 mV of hysteresis} 260 -720 0 0 0.2 0.2 {}
+about 32 mV of hysteresis} 260 -720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 240 -730 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 240 -670 0 0 {name=l2 lab=da}
 C {sg13g2_pr/rppd.sym} 240 -560 0 0 {name=RB w=0.5u l=1836u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {with RA, 2.897 times RC: release near 1.463 V,
+T {with RA, 2.894 times RC: release near 1.462 V,
 1.1 uA at 1.65 V} 260 -580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 240 -590 0 0 {name=l3 lab=da}
 C {lab_pin.sym} 240 -530 0 0 {name=l4 lab=tap}
