@@ -5,6 +5,70 @@ gave them. "Sign-off sim" is `signoff sim CONFIG BENCH --corner C` at the commit
 it says schematic. "Exploration" is the same benches on a scratch copy of the netlists with the one change described;
 those copies are not kept. The first cut's notes are at the end.
 
+## VIN lockout and soft start
+The supervisor compares a tap of an rppd divider of VIN (about 1.1 uA at 1.65 V) with VREF in a PMOS pair in weak
+inversion. In lockout it holds the pass gate at VIN, grounds voe (and CZ through RZ) in the core, and keeps the core's
+reference at ground. On release the reference climbs to VREF through RS and CS, so fb and the reference rise
+together and the loop never sees a large error. MH shorts part of the divider once released, which sets the
+hysteresis. A weak leak into the pair's output leaves it in lockout while the pair is starved or the bias is not up.
+
+Lockout bench on the schematic, 12 mismatch samples at each corner (commit 4953ee5):
+
+| Corner | Rising threshold | Falling threshold | Hysteresis | Tail margin at the fall, no mismatch |
+|---|---|---|---|---|
+| tt | 1.4576 to 1.4636 V | 1.4249 to 1.4307 V | 32.6 to 32.9 mV | 139 mV |
+| slow_cold | 1.4563 to 1.4622 V | 1.4228 to 1.4283 V | 33.5 to 33.9 mV | 48 mV |
+| fast_hot | 1.4597 to 1.4658 V | 1.4283 to 1.4341 V | 31.4 to 31.8 mV | 243 mV |
+
+Before the release the pass gate stays within 60 to 122 mV of VIN and VOUT below 0.33 mV. Start-up overshoot for VIN
+ramps of 1 us to 1 ms is 0.3 mV at tt, 0.4 mV at slow_cold and 1.9 mV at fast_hot (sign-off sim of the startup_ramp
+bench on the schematic, commit 4687dba), against 128 to 138 mV without the supervisor.
+
+- A copy with the core's drive hold tied to ground gave the same start-up overshoot at tt (0.27 mV at 0.1 mA and 0 pF,
+  startup_ramp bench on the schematic, commit 4953ee5), because the soft reference keeps the error amplifier's two
+  inputs together while VOUT is held, so voe never winds up. The hold stays as the drive's defined state in lockout,
+  but no run here shows a case that needs it, and it has no planted fault.
+- In lockout the FVF's inner nodes hang on leakage, and at some corners Newton could not climb from there to the
+  regulating state: gmin and source stepping both failed. The benches give ngspice a transient operating point
+  (optran) long enough for the soft start to finish.
+- With RA at 61 um the rising threshold at fast_hot reached 1.4706 V at 3 sigma (lockout bench, 12 samples,
+  schematic). RA is 58 um now, which lowers the rising threshold by 1.5 mV and the hysteresis by 1.7 mV.
+- At tt with 10 mA, sample 1 began to ring at VIN near 1.430 V, above its own falling threshold, and ngspice stopped
+  with a timestep too small (lockout bench at commit 4687dba). The thresholds are now taken at 0.1 mA, where the loop
+  is stable at every VIN, and the 10 mA case has a row of its own (next section).
+
+## Lockout window, three attempts
+The falling threshold must lie above the highest VIN at which the loop is unstable. With no mismatch the loop at
+10 mA is unstable up to 1.40 V at tt, 1.41 V at slow_cold and 1.39 V at fast_hot, and keeps 51, 63 and 55 degrees at
+1.42 V (loop bench swept in 10 mV steps on the schematic, commit 93980ec; 0 and 100 pF alike). The margin moves fast
+with VIN (at tt, -97 degrees at 1.40 V and +14 degrees at 1.41 V), and in 12 mismatch samples at tt the margin at
+1.42 V spreads from -35 to 103 degrees (43 degrees and above at 1.43 V). In the lockout bench at 10 mA, with VIN falling from 1.45 V, one
+of 12 samples at tt and one at slow_cold rang or stopped before their lockout engaged (commit 4953ee5), so the
+lockout_window row stays listed.
+
+The cause is the gds cancellation itself. M2 and the pass device are both in triode at these supplies (M2's VSD is
+75 mV at 1.40 V and 10 mA, tt), and M2's drain follows VOUT through its cascode, so M2 feeds back VOUT's own change
+with a gain that grows as the headroom falls, until the output conductance seen by the loop changes sign.
+
+1. A longer cascode gate diode, so that M2's drain sits lower (earlier session, see "Start-up on slow input ramps"):
+   stable from 1.30 V, but PSR to 1 MHz at slow_cold -15.2 dB. A later variant of the same kind, MCD at 2.6/0.9 um
+   (four times the area, also against its mismatch), kept 80 to 116 degrees at 1.40 V in 12 samples at tt, with PSR
+   at slow_cold -18.8 dB and at the two crossings -14.2 and -12.3 dB (exploration of commit 93980ec, schematic).
+2. A longer R2, which degenerates M2 and so the part of its current that follows its drain: 14, 16 and 20 um moved
+   the edge down by about 10, 20 and 30 mV, but PSR to 1 MHz at slow_cold fell from -23.9 to -21.8, -20.7 and
+   -19.9 dB, and with 14 um the crossings fell to -18.6 dB (ss, 105 C, 1.5 V) and -16.7 dB (ff, 105 C, 1.5 V)
+   (exploration of commit 93980ec, schematic). A shorter R2 (8 um) was unstable at every point from 1.39 to 1.42 V.
+3. A headroom sense that lowers the cascode gate only below a knee: a PMOS from VOUT with its gate on the pass gate,
+   a current comparator against one bias unit, and a mirror into the cascode gate's sink. With the sense at 16 um
+   the knee lay at 1.44 to 1.48 V over five corners and the cascode gate dropped by 55 to 110 mV at 1.42 V, but the
+   sense's own conductance on VOUT changed the sign of the loop's return ratio at 1 Hz at 1.50 V and 10 mA (-5,700
+   against +3,200), so no margin could be measured anywhere at tt and slow_cold. A bare 16 um PMOS from VOUT to
+   ground, gate on the pass gate, did the same, which shows how close to zero the net output conductance is
+   (exploration of commit 93980ec, schematic).
+
+Every route found so far trades the low-VIN edge against PSR at 1.5 V through the same cancellation. A fix needs a
+cancellation whose gain does not rise as the pass device enters triode.
+
 ## Trim search
 The on-chip search compares a fixed code-16 tap of the divider with VREF, carries the code through five level
 shifters, and runs a successive-approximation state machine in the VOUT domain (d_cosim with Icarus in ngspice).
@@ -143,8 +207,8 @@ under its cascode leaves saturation and the FVF's gain turns over, and a slow ra
    128 deg), but PSR to 1 MHz at slow_cold falls from -23.9 to -15.2 dB, because M2's ripple no longer matches the
    pass device's. Rejected.
 
-The row stays listed. A fix needs the pass gate held at VIN until VIN is above about 1.45 V (an undervoltage lock
-with its own small reference), which costs current the budget has little of.
+The lockout now holds the pass gate at VIN until VIN passes about 1.46 V, and the soft start brings the overshoot
+under 2 mV at every corner (section "VIN lockout and soft start").
 
 ## Mismatch
 Twelve mismatch samples at fast_hot, the loop's weakest corner, and at tt for the load step (sign-off sim with a scratch
