@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := bias error_amp buffer boost pass_device divider comparator level_shifter
+LEAVES := bias error_amp buffer boost clamp pass_device divider comparator level_shifter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 MAIN_BENCHES := regulation psr loop load_step startup iq
@@ -21,7 +21,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
 # The drawn core's schematic: its leaves and the hand-written level above them
-build/netlist/core.spice: build/netlist/error_amp.spice build/netlist/buffer.spice build/netlist/boost.spice spice/core.spice
+build/netlist/core.spice: build/netlist/error_amp.spice build/netlist/buffer.spice build/netlist/boost.spice build/netlist/clamp.spice spice/core.spice
 	cat $^ > $@
 
 # The search logic for ngspice's d_cosim

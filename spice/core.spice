@@ -1,8 +1,11 @@
-* ISORA core: error amplifier, buffer, boosters and the compensation capacitors
+* ISORA core: error amplifier, buffer, boosters, overvoltage clamp and the compensation capacitors
 .subckt core vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b hold
 xea vin gnd vref fb voe pbias ncas error_amp
 xbuf vin gnd voe gate vb1 pbias ncas vout fvf_a fvf_b z buffer
 xboost vin gnd fb vref voe z pbias ncas boost
+
+* CLAMP
+xclamp vin gnd vout fb vref pbias ncas z clamp
 
 * DRIVE HOLD
 * Holds voe, and CZ through RZ, at no-drive while the supervisor locks the regulator out
