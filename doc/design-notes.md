@@ -5,6 +5,71 @@ gave them. "Sign-off sim" is `signoff sim CONFIG BENCH --corner C` at the commit
 it says schematic. "Exploration" is the same benches on a scratch copy of the netlists with the one change described;
 those copies are not kept. The first cut's notes are at the end.
 
+## Overvoltage clamp
+On the 10 to 0.1 mA release edge the pass gate cannot be pulled up fast enough, and VOUT overshot by 296 to 386 mV.
+The clamp (`xschem/clamp.sch`, in the core) now holds it near 1.26 V while the loop recovers.
+
+- A PMOS pair compares fb with VREF on a 2.6 uA tail from pbias. The fb side has three fingers against two on the
+  VREF side, so the pair balances with fb about 24 mV above VREF. Because it senses fb, the threshold follows the
+  trim code.
+- Below the threshold the pair's output y sits at ground and every stage after it is off. Past it, MI turns on, a
+  PMOS mirror (x5) feeds the diode MD, the 200 um shunt MS mirrors MD (x100) and MZ takes 3/200 of the shunt current
+  out of z, the node between RZ and CZ.
+- CM (0.1 pF) from VOUT into y sets the clamp loop's crossing, and VOUT's own rise lifts y on the edge.
+- The clamp has a z port that the plan did not list. It acts on CZ and leaves the pass gate alone.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Release overshoot, 0 / 100 pF | 105.3 / 106.4 mV | 94.8 / 96.6 mV | 102.7 / 104.8 mV |
+| Settling, worse edge, 0 / 100 pF | 1.4 / 4.7 mV | 2.8 / 2.0 mV | 0.2 / 6.8 mV |
+| Threshold, codes 0 / 16 / 31 | 54.3 / 56.5 / 58.7 mV | 42.9 / 44.6 / 46.4 mV | 66.0 / 68.6 / 71.4 mV |
+| Delay, 12 mA with a 100 ns edge, 0 pF | 8.0 ns | 19.3 ns | 5.1 ns |
+| Rest current | 36 pA | 22 pA | 7.1 nA |
+| Rest gain from VOUT / VIN | 4.7 / 0.10 uS | 4.5 / 0.12 uS | 4.8 / 0.09 uS |
+| Worst phase margin | 60.6 deg | 67.6 deg | 51.8 deg |
+| Worst PSR to 1 MHz, 10 mA | -23.3 dB | -23.8 dB | -24.7 dB |
+
+The figures are from sign-off sim on the schematic at commit 5655cdd (load_step, clamp, loop, psr and iq, and
+clamp_rest). Iq at tt is 96.5 uA, 2.7 uA above the figure without the clamp, which is the detector's tail. Over 12
+mismatch samples at tt (sign-off sim of the clamp bench, same commit) the threshold spans 49.8 to 75.1 mV (sigma 8.3 mV, mean less and plus 3 sigma 35.6 to 85.6 mV), and the regulated VOUT
+moves with sigma 4.8 mV. The threshold rises with temperature because the pair's offset is n kT/q ln 1.5. The
+worst margins were 60.9 / 67.9 / 52.1 deg and the worst PSR -23.3 / -23.9 / -24.7 dB without the clamp (sections
+below), so the clamp moves neither.
+
+The delay figure is mostly coupling through CM and the shunt's own gate-drain capacitance, because a 12 mA step
+takes VOUT up by hundreds of millivolts within nanoseconds at 0 pF. On the release edge VOUT rises at about
+0.6 mV/ns, and it peaks 70 ns after it passes the threshold (tt, 0 pF) while y climbs about 0.6 V on the pair's
+2.6 uA. That lag is the remaining overshoot above the threshold. Most of the excess current then goes into CZ
+through MZ, and the shunt carries at most 1.0 mA (tt, 0 pF) to 1.6 mA (fast_hot, 100 pF).
+
+The core's layout does not draw the clamp yet, so on the extracted core the release edge is unchanged and the clamp
+bench has no shunt to read. The clamp rows stand in the pending list until the layout has it.
+
+### Relaxation oscillation with nothing at y
+The first cut had no capacitor at y. Once tripped it oscillated with a period near 100 ns between 0.75 and 1.55 V,
+and the overshoot was 417 mV (tt, 0 pF, sign-off sim of load_step on the uncommitted first cut). y is a high-gain
+node, and the drive chain after it turned the shunt fully on before VOUT could answer. CM of 0.1 pF from VOUT into y ends it. With
+0.2 pF the detector is slower (116 mV) and with 0.05 pF the clamp rings at 100 pF (182 mV, tt). These figures
+are from exploration runs.
+
+### Threshold of 115 mV with a 2:1 pair
+With the fb side twice the VREF side, the clamp held VOUT at 1.315 V (tt, exploration). The 2.6 uA tail in 6 um by
+1 um fingers puts the pair in moderate inversion, so its offset is larger than n kT/q ln 2. A 3:2 ratio gives the
+57 mV above.
+
+### VOUT held at the threshold for 10 us
+With the shunt alone, the clamp held fb 24 mV above VREF, the error amplifier discharged CZ with a few microamperes
+and the overshoot booster stayed inside its dead band. VOUT stayed clamped for about 10 us and settling after the
+release edge was 27 to 31 mV (tt, 0 pF, exploration). A pull-up on the pass gate driven from the clamp (4 and 10 um
+PMOS mirrors of the drive) left it at 29 and 27 mV, because the FVF pulls the gate back down for as long as voe stays
+high. MZ now takes part of the shunt current out of z, which discharges CZ directly. With 1 um settling was 50 mV,
+with 4 um the clamp rang at fast_hot with 100 pF (161 mV overshoot), and 3 um gives the table above.
+
+### Clamp bench
+Removing the pushed 12 mA within 0.1 us while the shunt still sank it took VOUT to 0 V, and a 2 us ramp down at
+slow_cold, code 31 stopped with a timestep too small. The bench ramps the current down over 10 us after the
+threshold search, and holds the delay step to the end of the run.
+
 ## Trim search
 The on-chip search compares a fixed code-16 tap of the divider with VREF, carries the code through five level
 shifters, and runs a successive-approximation state machine in the VOUT domain (d_cosim with Icarus in ngspice).
