@@ -27,7 +27,7 @@ XCOUT vout 0 cap_cmim w=25.82u l=25.82u m={cout/1p}
 .endif
 
 * PUSHED CURRENT
-* slow ramp from 20 to 70 us for the threshold, down by 80 us, then a step with a 100 ns edge at 100 us for the delay.
+* threshold ramp from 20 to 70 us, back to 0 by 80 us, delay step with a 100 ns edge at 100 us
 * The step is held to the end of the run, since removing 12 mA while the shunt still sinks it takes VOUT to 0 V.
 IPUSH 0 vout PWL(0 0 20u 0 70u {ipush} 80u 0 100u 0 100.1u {ipush})
 
@@ -42,10 +42,9 @@ meas tran vreg find v(vout) at=19u
 meas tran ttrip when ishunt=1m rise=1 from=20u to=70u
 meas tran vtrip find v(vout) at=ttrip
 let threshold = 1000*(vtrip - vreg)
-let vcross = vtrip
 
 * delay
-meas tran delay trig v(vout) val=$&vcross rise=1 td=100u targ ishunt val=1m rise=1 td=100u
+meas tran delay trig v(vout) val=$&vtrip rise=1 td=100u targ ishunt val=1m rise=1 td=100u
 let delay_ns = 1e9*delay
 
 echo "threshold_mv = $&threshold"

@@ -65,6 +65,27 @@ PMOS mirrors of the drive) left it at 29 and 27 mV, because the FVF pulls the ga
 high. MZ now takes part of the shunt current out of z, which discharges CZ directly. With 1 um settling was 50 mV,
 with 4 um the clamp rang at fast_hot with 100 pF (161 mV overshoot), and 3 um gives the table above.
 
+### False trips on fast start-up ramps, not fixed
+On a VIN ramp of 1 or 10 us at 0.1 mA, VOUT rises by about 1 V within 100 ns once the loop wakes, and CFF carries
+nearly all of that edge to fb. The detector sees fb above its threshold while VOUT is still near 0.9 V, the clamp
+trips and chatters for about 1 us, and VOUT then overshoots its settled value. The startup_ramp bench gave these
+figures with the clamp (sign-off sim on the schematic at commit 821f6aa) and without it (exploration, clamp
+subcircuit emptied):
+
+| Point | With the clamp | Without |
+|---|---|---|
+| tt, 0.1 mA, 1 / 10 us ramp | 63.2 / 68.3 mV | 0.0 / 16.7 mV |
+| fast_hot, 0.1 mA, 1 / 10 us ramp | 97.7 / 96.6 mV | 0.0 / 0.0 mV |
+| slow_cold, 0.1 mA, 1 / 10 us ramp | 17.0 / 17.6 mV | not run |
+| tt, 10 mA, 1 ms ramp | 101.5 mV | 128.2 mV |
+| fast_hot, 10 mA, 1 ms ramp | 87.0 mV | 129.2 mV |
+
+The slow ramps at 10 mA gain from the clamp and the fast ramps at 0.1 mA lose. A capacitor of 0.2 or 0.4 pF from y
+to ground took the tt points to 56 / 71 and 0 / 34 mV but the release overshoot to 130 to 150 mV (exploration), and
+removing MZ or CM made the fast_hot point worse (184 and 328 mV). The locked start-up row (10 us ramp, 20 us later)
+stays met at every corner (0.08 mV at worst). The planned soft start bounds how fast VOUT rises after lockout,
+which should remove the edge that trips the clamp; that has not been run.
+
 ### Clamp bench
 Removing the pushed 12 mA within 0.1 us while the shunt still sank it took VOUT to 0 V, and a 2 us ramp down at
 slow_cold, code 31 stopped with a timestep too small. The bench ramps the current down over 10 us after the
