@@ -37,6 +37,19 @@ set devices {
     MDO   nmos  1     0.5   1   1  {yo yo gnd gnd}
     MOO   nmos  10    0.5   2   1  {voe yo gnd gnd}
     MOZ   nmos  20    0.5   2   1  {z yo gnd gnd}
+    KT    pmos  32    4     2   1  {ktail pbias vin vin}
+    KA    pmos  18    1     3   1  {kd fb ktail ktail}
+    KB    pmos  12    1     2   1  {ky vref ktail ktail}
+    KNA   nmos  2     2     1   1  {kd kd gnd gnd}
+    KNB   nmos  2     2     1   1  {ky kd gnd gnd}
+    KI    nmos  6     0.5   1   1  {kw ky gnd gnd}
+    KPD   pmos  2     0.5   1   1  {kw kw vin vin}
+    KPO   pmos  10    0.5   1   1  {kg kw vin vin}
+    KD    nmos  2     0.45  1   1  {kg kg gnd gnd}
+    KG    nmos  1     3     1   1  {kg ncas gnd gnd}
+    KS    nmos  200   0.45  20  1  {vout kg gnd gnd}
+    KZ    nmos  3     0.45  1   1  {z kg gnd gnd}
+    KCM   cmim  8.2   8.2   1   1  {vout ky}
     CC    cmim  25.82 25.82 1   1  {vout fvf_b}
     CF    cmim  10    10    1   1  {fb gnd}
     CFF   cmim  52.9  52.9  1   1  {vout fb}
@@ -45,21 +58,22 @@ set devices {
 # PLACEMENT
 # Rows from the bottom; each row drops its terminals into the channel below it.
 # PAIR is MA and MB interdigitated as dummy AA BB BB AA dummy.
+# K devices are the overvoltage clamp: its pair KA and KB and its mirror KNA and KNB sit side by side.
 set rows {
-    {MDD MDV MLD MLO MDO MOO MOZ M3 M4 M5 M6 MHOLD MGM M1 MD MCS}
-    {MPD MPV MPZ MBT MT MPL MPU M2}
-    {MBF MBR PAIR MC MCD RZ R2}
+    {MDD MDV MLD MLO MDO MOO MOZ M3 M4 M5 M6 MHOLD MGM M1 MD MCS KNA KNB KI KD KG KZ KS}
+    {MPD MPV MPZ MBT MT MPL MPU M2 KT KPD KPO}
+    {MBF MBR PAIR MC MCD RZ R2 KA KB}
     {MTOP}
 }
-set caps {CZ CFF CC CF}
+set caps {CZ CFF CC CF KCM}
 
 # Tracks of each channel from the bottom, net or net:width; the last channel serves the capacitors.
 set channels {
-    {gnd:3 ncas vb1 dg cas cb hold voe fvf_b gate cg pu yd yo pd z}
-    {vin:3 pbias tail btail pu gate pd voe z m2d m2s}
-    {vin:3 tail dg voe vref fb btail yd yo fvf_a cg m2d vout z m2s}
+    {gnd:3 ncas vb1 dg cas cb hold voe fvf_b gate cg pu yd yo pd z kd ky kw kg vout}
+    {vin:3 pbias tail btail pu gate pd voe z m2d m2s ktail kw kg}
+    {vin:3 tail dg voe vref fb btail yd yo fvf_a cg m2d vout z m2s kd ky ktail}
     {vin:3 pbias gate}
-    {gnd:3 z vout fb fvf_b}
+    {gnd:3 z vout fb fvf_b ky}
 }
 set ports {vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b hold}
 
