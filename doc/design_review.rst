@@ -171,3 +171,65 @@ Review of the revised loop
        schematic and in the layout.
      - ``loop`` with and without CC at every corner, recorded in the design notes; DRC of the core in
        ``signoff/core.toml`` (in CI).
+
+Review of revision 3
+--------------------
+
+Revision 3 adds power-up and protection. Its plan was reviewed in the same way before the supervisor and the clamp
+were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A PMOS pair at the 0.50 V reference needs about 0.75 V of VSG at ss, -40 C, so its tail source needs VIN
+       above about 1.40 V, about 40 mV under the falling threshold. Below about 1.0 V the comparator has no
+       bias and its output is undefined.
+     - blocker
+     - A weak leak (MLK, about 4 % of the tail) into the pair's output and a long pull-down (MPD) on the
+       decision node leave the output in lockout whenever the pair is starved or unbiased. The pair is 80/4 um
+       in weak inversion with bulk on source.
+     - ``lockout`` prints the tail's margin at the falling threshold and the pass gate and VOUT from a VIN ramp
+       from 0 V, held by the rows lockout_tail_margin, lockout_gate_hold and lockout_output_held at every
+       corner (in CI).
+   * - N2
+     - In lockout fb sits at 0 V, the error amplifier winds voe and CZ up to full drive, and at release the
+       pass device turns fully on. At slow_cold the 10 us ramp reaches 1.47 V only at 9.8 us.
+     - blocker
+     - Lockout grounds voe in the core (MHOLD) and holds the core's reference at ground. At release the
+       reference climbs to VREF through RS and CS, so fb and the reference rise together and settle in about
+       15 us.
+     - ``startup_ramp`` for ramps of 1 us to 1 ms at 0.1 and 10 mA and at 0.1 mA with 0 pF at every corner,
+       and the locked startup row at slow_cold (in CI). A copy without the hold gave the same overshoot at tt,
+       because the soft reference alone prevents the wind-up, so no planted fault covers the hold (design
+       notes, "VIN lockout and soft start").
+   * - N3
+     - The regulated VOUT moves by -48 to +45 mV with the trim code and by up to 30 mV with the error
+       amplifier's offset, so a detector with its own reference trips at rest for some codes and samples.
+     - major
+     - The detector compares fb with the core's reference, so its threshold follows the code. A 3:2 pair
+       sets the threshold above the regulated VOUT. The pair's gate capacitance at fb is in every loop run.
+     - ``clamp`` prints the threshold at codes 0, 16 and 31 at every corner and over 12 mismatch samples
+       (rows clamp_threshold and clamp_threshold_spread); ``clamp_rest`` the rest current and gains;
+       ``loop`` and ``psr`` with the clamp in; planted fault ``clamp_offset_sign`` (in CI).
+   * - N4
+     - A 100 to 200 um shunt needs about 14 uA to rise 0.7 V in 50 ns, seven times a 2 uA budget, so a
+       class-A detector acts after about 350 ns.
+     - major
+     - Class AB: below the threshold the pair's output sits at ground and every later stage is off. CM from
+       VOUT lifts that node on the edge, and a x5 and a x100 mirror drive the 200 um shunt. MZ takes 3/200
+       of the shunt current out of CZ, so the loop recovers while the clamp holds.
+     - ``clamp`` prints the delay to 1 mA of shunt current (clamp_delay); ``load_step`` the release overshoot
+       on the extracted core at 0 and 100 pF at every corner (release_overshoot); ``iq`` at tt (in CI).
+   * - N5
+     - At 10 mA no fixed cap on the transconductor gives a 15 to 40 mA short-circuit current at every corner
+       without acting below 10 mA.
+     - major
+     - A replica of the pass device senses its current against a bias current and pulls the gate up.
+     - Not built yet; listed in ``signoff/pending`` as current_limit.

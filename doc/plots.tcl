@@ -113,6 +113,50 @@ set title 'Load step 0.1 to 10 mA and back, 1 us edges, tt, extracted core'
 plot \[3:27\] [join $curves {, }]
 "
 
+# RELEASE EDGE WITH AND WITHOUT THE CLAMP
+# The comparison runs both cores from their schematics: a copy of the sources without the clamp's instance,
+# beside the project as it is.
+set bare $runs/without_clamp
+file delete -force $bare
+file mkdir $bare
+foreach item {Makefile xschem spice benches signoff trim model rtl} {
+    file copy $item $bare/$item
+}
+set core_file $bare/spice/core.spice
+set channel [open $core_file]
+set lines [split [read $channel] \n]
+close $channel
+set kept [lsearch -all -inline -not -regexp $lines {^xclamp\s}]
+if {[llength $kept] != [llength $lines] - 1} {
+    fail "spice/core.spice has no single xclamp line"
+}
+set channel [open $core_file w]
+puts -nonewline $channel [join $kept \n]
+close $channel
+if {[catch {exec make -C $bare netlists 2>@1} output]} {
+    fail "netlists without the clamp: $output"
+}
+set here [pwd]
+catch {exec signoff sim signoff/isora.toml load_step --corner tt --schematic --out $runs/load_step-clamp 2>@1}
+cd $bare
+catch {exec signoff sim signoff/isora.toml load_step --corner tt --schematic --out $here/$runs/load_step-bare 2>@1}
+cd $here
+set with_clamp $runs/load_step-clamp/spec/load_step
+set without_clamp $runs/load_step-bare/spec/load_step
+set curves {}
+foreach cout {0 100p} label {{0 pF} {100 pF}} {
+    lappend curves "'[data $with_clamp tt_cout_$cout load_step.dat]' using (\$1*1e6):(\$2) with lines lw 2 title 'clamp, $label'"
+    lappend curves "'[data $without_clamp tt_cout_$cout load_step.dat]' using (\$1*1e6):(\$2) with lines lw 2 dt 2 title 'no clamp, $label'"
+}
+gnuplot "$style
+set output 'doc/release_clamp.png'
+set xlabel 'Time (us)'
+set ylabel 'VOUT (V)'
+set key top right
+set title 'Release edge 10 to 0.1 mA in 1 us, tt, core schematic with and without the clamp'
+plot \[15:21\] [join $curves {, }]
+"
+
 # START-UP
 set curves {}
 set folder [simulate startup tt]

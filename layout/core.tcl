@@ -39,7 +39,7 @@ set devices {
     MOZ   nmos  20    0.5   2   1  {z yo gnd gnd}
     KT    pmos  32    4     2   1  {ktail pbias vin vin}
     KA    pmos  18    1     3   1  {kd fb ktail ktail}
-    KB    pmos  12    1     2   1  {ky vref ktail ktail}
+    KB    pmos  13    1     2   1  {ky vref ktail ktail}
     KNA   nmos  2     2     1   1  {kd kd gnd gnd}
     KNB   nmos  2     2     1   1  {ky kd gnd gnd}
     KI    nmos  6     0.5   1   1  {kw ky gnd gnd}
@@ -58,22 +58,27 @@ set devices {
 # PLACEMENT
 # Rows from the bottom; each row drops its terminals into the channel below it.
 # PAIR is MA and MB interdigitated as dummy AA BB BB AA dummy.
-# K devices are the overvoltage clamp: its pair KA and KB and its mirror KNA and KNB sit side by side.
+# The overvoltage clamp (K devices) has the top row to itself, so its tracks stay short: its pair KA and KB and
+# its mirror KNA and KNB sit side by side.
 set rows {
-    {MDD MDV MLD MLO MDO MOO MOZ M3 M4 M5 M6 MHOLD MGM M1 MD MCS KNA KNB KI KD KG KZ KS}
-    {MPD MPV MPZ MBT MT MPL MPU M2 KT KPD KPO}
-    {MBF MBR PAIR MC MCD RZ R2 KA KB}
+    {MDD MDV MLD MLO MDO MOO MOZ M3 M4 M5 M6 MHOLD MGM M1 MD MCS}
+    {MPD MPV MPZ MBT MT MPL MPU M2}
+    {MBF MBR PAIR MC MCD RZ R2}
     {MTOP}
+    {KA KB KT KPD KPO KNA KNB KI KD KG KZ KS}
 }
-set caps {CZ CFF CC CF KCM}
+set caps {KCM CZ CFF CC CF}
 
 # Tracks of each channel from the bottom, net or net:width; the last channel serves the capacitors.
+# The clamp detector's output ky carries the least current of any node and swings the most when the clamp acts,
+# so it lies beside ground, away from the drive nodes kw and kg.
 set channels {
-    {gnd:3 ncas vb1 dg cas cb hold voe fvf_b gate cg pu yd yo pd z kd ky kw kg vout}
-    {vin:3 pbias tail btail pu gate pd voe z m2d m2s ktail kw kg}
-    {vin:3 tail dg voe vref fb btail yd yo fvf_a cg m2d vout z m2s kd ky ktail}
+    {gnd:3 ncas vb1 dg cas cb hold voe fvf_b gate cg pu yd yo pd z}
+    {vin:3 pbias tail btail pu gate pd voe z m2d m2s}
+    {vin:3 tail dg voe vref fb btail yd yo fvf_a cg m2d vout z m2s}
     {vin:3 pbias gate}
-    {gnd:3 z vout fb fvf_b ky}
+    {gnd:3 ky kd ktail vref fb pbias ncas vin:3 kw z kg vout}
+    {gnd:3 ky z vout fb fvf_b}
 }
 set ports {vin gnd vout vref fb gate pbias ncas vb1 fvf_a fvf_b hold}
 

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {OVERVOLTAGE CLAMP} -300 -820 0 0 0.4 0.4 {}
-T {A PMOS pair compares fb with VREF. The fb side is three fingers against two, so the pair balances only
-with fb about 24 mV above VREF, and y stays at ground below that. Past it, MI turns on and its current is
+T {A PMOS pair compares fb with VREF. The fb side is 18 um against 13 um, so the pair balances only
+with fb about 19 mV above VREF, and y stays at ground below that. Past it, MI turns on and its current is
 mirrored into the shunt MS and into the sink MZ, which discharges CZ so that the loop recovers while the
 shunt holds VOUT. Every stage after y carries no current at rest.} -300 -780 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -660 0 0 {name=p1 lab=vin}
@@ -25,12 +25,12 @@ C {lab_pin.sym} 180 -600 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 220 -570 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 220 -600 0 1 {name=l4 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -450 0 0 {name=MA l=1u w=18u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {three fingers of MB's: the 3:2 ratio is the built-in offset} -100 -410 0 0 0.2 0.2 {}
+T {three 6 um fingers against MB's two of 6.5 um: the 18:13 ratio is the built-in offset} -100 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -480 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 80 -450 0 0 {name=l6 lab=fb}
 C {lab_pin.sym} 120 -420 0 1 {name=l7 lab=d}
 C {lab_pin.sym} 120 -450 0 1 {name=l8 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -450 0 0 {name=MB l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -450 0 0 {name=MB l=1u w=13u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {two fingers; small, since MA's gate loads fb} 440 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -480 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -450 0 0 {name=l10 lab=vref}
