@@ -223,7 +223,7 @@ were built.
        class-A detector acts after about 350 ns.
      - major
      - Class AB: below the threshold the pair's output sits at ground and every later stage is off. CM from
-       VOUT lifts that node on the edge, and a x5 and a x100 mirror drive the 200 um shunt. MZ takes 3/200
+       VOUT lifts that node on the edge, and a x5 and a x50 mirror drive the 200 um shunt. MZ takes 3/200
        of the shunt current out of CZ, so the loop recovers while the clamp holds.
      - ``clamp`` prints the delay to 1 mA of shunt current (clamp_delay); ``load_step`` the release overshoot
        on the extracted core at 0 and 100 pF at every corner (release_overshoot); ``iq`` at tt (in CI).

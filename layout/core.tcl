@@ -45,7 +45,7 @@ set devices {
     KI    nmos  6     0.5   1   1  {kw ky gnd gnd}
     KPD   pmos  2     0.5   1   1  {kw kw vin vin}
     KPO   pmos  10    0.5   1   1  {kg kw vin vin}
-    KD    nmos  2     0.45  1   1  {kg kg gnd gnd}
+    KD    nmos  4     0.45  1   1  {kg kg gnd gnd}
     KG    nmos  1     3     1   1  {kg ncas gnd gnd}
     KS    nmos  200   0.45  20  1  {vout kg gnd gnd}
     KZ    nmos  3     0.45  1   1  {z kg gnd gnd}

@@ -72,8 +72,8 @@ C {lab_pin.sym} 1120 -630 0 1 {name=l31 lab=vin}
 C {lab_pin.sym} 1080 -600 0 0 {name=l32 lab=w}
 C {lab_pin.sym} 1120 -570 0 1 {name=l33 lab=g}
 C {lab_pin.sym} 1120 -600 0 1 {name=l34 lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {one hundredth of MS; discharges g as fast as it was charged} 1140 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one fiftieth of MS. At 2 um the clamp oscillated at fast_hot while it held a pushed current} 1140 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -330 0 1 {name=l35 lab=g}
 C {lab_pin.sym} 1080 -300 0 0 {name=l36 lab=g}
 C {lab_pin.sym} 1120 -270 0 1 {name=l37 lab=gnd}
