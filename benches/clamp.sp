@@ -18,7 +18,10 @@ ETRIM1 t1 0 vin 0 {floor(code/2) - 2*floor(code/4)}
 ETRIM0 t0 0 vin 0 {code - 2*floor(code/2)}
 
 * DUT
-xdut vin 0 vout vref t4 t3 t2 t1 t0 isora
+* The shunt's current is taken from the regulator's terminal currents, since the extracted core splits the
+* shunt into fingers with no stable names: what VAM carries in, plus the pass device's current, less both at rest.
+VAM vout vout_pin DC 0
+xdut vin 0 vout_pin vref t4 t3 t2 t1 t0 isora
 
 * LOAD
 BLOAD vout 0 I = {iload} * tanh(max(v(vout), 0)/0.05)
@@ -33,9 +36,11 @@ IPUSH 0 vout PWL(0 0 20u 0 70u {ipush} 80u 0 100u 0 100.1u {ipush})
 
 .control
 set num_threads = 1
-save v(vout) @n.xdut.xloop.xcore.xclamp.xms.nsg13_hv_nmos[ids]
+save v(vout) i(vam) @n.xdut.xloop.xpass.xmp.nsg13_hv_pmos[ids]
 tran 2n 101u 0 20n
-let ishunt = @n.xdut.xloop.xcore.xclamp.xms.nsg13_hv_nmos[ids]
+let iin = i(vam) + abs(@n.xdut.xloop.xpass.xmp.nsg13_hv_pmos[ids])
+meas tran irest find iin at=19u
+let ishunt = iin - irest
 
 * threshold
 meas tran vreg find v(vout) at=19u
