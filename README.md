@@ -12,32 +12,46 @@ keeps loop gain at 1 MHz, and a Miller capacitor CC from VOUT into the FVF's nod
 Two boosters, which compare fb with VREF and are off at rest, push current into voe and CZ on a droop and pull it out
 on an overshoot. The tap tree's switch drivers run from a filtered copy of VIN.
 
+Two blocks bound VOUT outside regulation. The supervisor holds the pass gate at VIN, grounds voe and keeps the core's
+reference at 0 V until VIN passes about 1.46 V, and then lets the reference climb to VREF in about 15 us, so VOUT
+comes up without overshoot for any VIN ramp. It engages again about 32 mV lower. The overvoltage clamp compares fb
+with the same reference and, about 45 mV above the regulated VOUT, turns on a 200 um shunt from VOUT to ground and
+a small sink on CZ, which holds the release edge of the load step near 115 mV.
+
 ```
- VIN ─┬──────────────┬──────────────────────────┬───────────────────┐
-      │              │                          │                   │
-  ┌───┴──┐   pbias ┌─┴──────────┐   voe   ┌─────┴────────────┐      │
-  │ bias ├────────▶│ error_amp  ├────┬───▶│ buffer           │ gate┌┴─────────┐
-  │ beta │ ncas    │ PMOS pair, │    │    │ RZ-CZ at voe, gm │────▶│ pass     │
-  │ mult.├────────▶│ cascoded   │    │    │ stage, FVF mirror│     │ device   ├─┬─▶ VOUT
-  └───┬──┘ vb1     │ NMOS load  │    │    │ M2 = pass / 5,   │     └──────────┘ │
-      └───────────▶│            │    │    │ M2 cascode, pull-│                  │
-                   │            │    │    │ up, node S ◀─CC──┼──────────────────┤
- VREF ─ 10k ──────▶│ inp   inn  │    │    └──────────────────┘                  │
-                   └──────▲─────┘    │    ┌──────────────────┐                  │
-                          │          └────┤ boost: push on   │◀── fb, VREF      │
-                          │               │ droop, pull on   │                  │
-                          │               │ overshoot        │                  │
-                          │               └──────────────────┘                  │
-                       fb │ CF, CFF       ┌─────────────┐                       │
-                          └───────────────┤ divider     │◀──────────────────────┘
-                                          │ rppd, 2.4,  │◀── trim4..trim0 (VIN domain,
-                                          │ tap tree    │    drivers on a filtered rail)
-                                          └─────────────┘
+ VIN ─┬───────────────┬──────────────────────────┬───────────────────┐
+      │               │                          │                   │
+  ┌───┴──┐ pbias  ┌───┴────────┐   voe    ┌──────┴───────────┐       │
+  │ bias ├───────▶│ error_amp  ├────┬────▶│ buffer           │ gate ┌┴─────────┐
+  │ beta │ ncas   │ PMOS pair, │    │     │ RZ-CZ at voe, gm │─────▶│ pass     │
+  │ mult.├───────▶│ cascoded   │    │     │ stage, FVF mirror│      │ device   ├─┬──▶ VOUT
+  └───┬──┘ vb1    │ NMOS load  │    │     │ M2 = pass / 5,   │      └────▲─────┘ │
+      └──────────▶│            │    │     │ M2 cascode, pull-│           │       │
+                  │            │    │     │ up, node S ◀─CC──┼───────────┼───────┤
+                  │ inp   inn  │    │     └───────▲──────────┘           │       │
+                  └──▲─────▲───┘    │             │ z                    │       │
+       vref_soft     │     │ fb     │     ┌───────┴──────────┐           │       │
+  ┌──────────────────┴┐    │        │     │ clamp: fb above  │◀── fb     │       │
+  │ supervisor        │    │        │     │ threshold, shunt ├───────────┼──────▶┤
+  │ VIN divider vs    │    │        │     │ VOUT to ground   │           │       │
+  │ VREF, hysteresis, ├────┼────────┘hold └──────────────────┘           │       │
+  │ soft reference    ├────┼───────────────── gate held at VIN ──────────┘       │
+  └────────▲──────────┘    │        ┌──────────────────┐                         │
+ VREF ─ 10k┘               │        │ boost: push on   │◀── fb, vref_soft        │
+                           │        │ droop, pull on   ├──▶ voe, z               │
+                           │        │ overshoot        │                         │
+                           │        └──────────────────┘                         │
+                           │ CF, CFF  ┌─────────────┐                            │
+                           └──────────┤ divider     │◀───────────────────────────┘
+                                      │ rppd, 2.4,  │◀── trim4..trim0 (VIN domain,
+                                      │ tap tree    │    drivers on a filtered rail)
+                                      └─────────────┘
 ```
 
-The core (error_amp, buffer, boost, CC, CF and CFF) is drawn in Magic by `layout/core.tcl` and simulated from its
-extracted netlist in every sign-off run; bias, pass device and divider are simulated from their schematics. The core
-is 474 by 280 um, of which 50,200 um2 is MIM (CZ as ten 7 pF devices, CFF, CC, CF).
+The core (error_amp, buffer, boost, clamp, CC, CF and CFF) is drawn in Magic by `layout/core.tcl` and simulated from its
+extracted netlist in every sign-off run; bias, supervisor, pass device and divider are simulated from their
+schematics. The core is 488 by 318 um, of which 50,300 um2 is MIM (CZ as ten 7 pF devices, CFF, CC, CF and the
+clamp's CM).
 
 ![Core layout](doc/core_layout.png)
 
@@ -66,7 +80,7 @@ run, the untrimmed error split, the on-chip trim's budget, the model's agreement
 | xschem 3.4 | leaf schematics, netlisted by `make` |
 | Magic 8.3 | the core's layout, from `layout/core.tcl` |
 | ngspice 45 with the kit's OSDI models | every bench |
-| signoff | the project's sign-off: corners, mismatch, rows, DRC, LVS, extraction, planted faults |
+| signoff | needed, installed on the machine and not in this tree: the project's sign-off (corners, mismatch, rows, DRC, LVS, extraction, planted faults) |
 | Python 3 with pytest and the klayout module | trim routine, trim bench, kit rule script and their tests |
 | KLayout 0.30 | the layout picture (`layout/plot.py`) |
 | Tcl 8.6 | loop-margin measurement, the model's characteriser, the trim logic's bench and flow scripts, the datasheet scripts, their tests, the divider's generator, the layout script |
@@ -81,8 +95,8 @@ The kit rule script is Python because it needs a layout geometry library, which 
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics: bias, error_amp, buffer, boost, pass_device, comparator, level_shifter (drawn as sheets), divider and its generator `draw_divider.tcl` |
-| `spice/` | hand-written levels: `core.spice` (error amplifier, buffer, boosters, CC, CF, CFF), `isora.spice` (`isora_loop`, `isora`, `isora_trim`) |
+| `xschem/` | leaf schematics: bias, supervisor, error_amp, buffer, boost, clamp, pass_device, comparator, level_shifter (drawn as sheets), divider and its generator `draw_divider.tcl` |
+| `spice/` | hand-written levels: `core.spice` (error amplifier, buffer, boosters, clamp, drive hold, CC, CF, CFF), `isora.spice` (`isora_loop` with the supervisor, `isora`, `isora_trim`) |
 | `layout/` | `core.tcl`, the core's Magic layout; `kit_rules.py`, LU.b and wide-metal spacing; `plot.py`, the layout picture |
 | `benches/` | one ngspice deck per bench, the trim bench command and the loop-margin script |
 | `trim/` | the trim routine |
@@ -91,4 +105,4 @@ The kit rule script is Python because it needs a layout geometry library, which 
 | `rtl/` | `trim_search.sv`, the trim search state machine |
 | `flow/` | `trim_flow.tcl`, `config.mk` and `constraint.sdc` for the stock flow |
 | `model/` | `isora.va`, the Verilog-A model; `characterise.tcl` and `extract.tcl`, the characteriser; `records.tcl`, the long records |
-| `doc/` | datasheet with its curves and scripts (`results.tcl`, `plots.tcl`), model records, design review table, design notes |
+| `doc/` | datasheet with its curves and scripts (`results.tcl`, `plots.tcl`), model records, design review table, design notes, `attempts/` (records of the undershoot's three attempts) |

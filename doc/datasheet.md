@@ -131,6 +131,28 @@ Worst figure at each corner from the same CI run (`signoff run signoff/crossings
 | crossing_transconductor_headroom | at least 50 | mV | 111 | 136 | core extracted | met |
 <!-- end of results crossings -->
 
+## Power-up and overvoltage
+
+The supervisor holds the pass gate at VIN and the drive at no-drive until VIN passes the rising threshold, and then
+releases the core's reference from 0 V to VREF in about 15 us. It engages again at the falling threshold. Lockout
+bench on the supervisor's schematic, VIN moving at 0.5 mV/us, 12 mismatch samples at each corner (commit 4953ee5):
+
+| Corner | Rising threshold | Falling threshold | Hysteresis |
+|---|---|---|---|
+| tt | 1.458 to 1.464 V | 1.425 to 1.431 V | 32.6 to 32.9 mV |
+| slow_cold | 1.456 to 1.462 V | 1.423 to 1.428 V | 33.5 to 33.9 mV |
+| fast_hot | 1.460 to 1.466 V | 1.428 to 1.434 V | 31.4 to 31.8 mV |
+| slow_hot_low (crossing), no mismatch | 1.463 V | 1.431 V | |
+| fast_hot_low (crossing), no mismatch | 1.463 V | 1.432 V | |
+
+With 40 mV of 100 kHz ripple on a 1.50 V supply the regulator stays released. Below the falling threshold the loop
+at 10 mA may be unstable in some mismatch samples (`signoff/pending`, lockout_window).
+
+The overvoltage clamp turns a 200 um shunt on when VOUT rises 34 to 56 mV above its regulated value over corners
+and codes, and it draws under 1 nA at rest (rows clamp_threshold and clamp_rest_current in the tables above). It
+holds the release edge of the load step (10 to 0.1 mA in 1 us) to the release_overshoot row's figures, against 296 to
+386 mV on the schematic without it.
+
 ## Untrimmed output error
 
 The untrimmed error at code 16 splits into the error amplifier's input offset, the divider's mismatch and the load
@@ -214,6 +236,8 @@ Made by `make plots` (doc/plots.tcl) from `signoff sim` runs of the extracted co
 ![Loop gain](loop.png)
 
 ![Load step](load_step.png)
+
+![Release edge with and without the clamp](release_clamp.png)
 
 ![Start-up](startup.png)
 

@@ -72,11 +72,11 @@ cancellation whose gain does not rise as the pass device enters triode.
 On the 10 to 0.1 mA release edge the pass gate cannot be pulled up fast enough, and VOUT overshot by 296 to 386 mV.
 The clamp (`xschem/clamp.sch`, in the core) now holds it near 1.26 V while the loop recovers.
 
-- A PMOS pair compares fb with VREF on a 2.6 uA tail from pbias. The fb side has three fingers against two on the
-  VREF side, so the pair balances with fb about 24 mV above VREF. Because it senses fb, the threshold follows the
-  trim code.
+- A PMOS pair compares fb with the core's reference on a 2.6 uA tail from pbias. The fb side is 18 um against 13 um
+  on the reference side, so the pair balances with fb about 19 mV above it. Because it senses fb, the threshold
+  follows the trim code, and because the reference is the soft one, it follows the soft start too.
 - Below the threshold the pair's output y sits at ground and every stage after it is off. Past it, MI turns on, a
-  PMOS mirror (x5) feeds the diode MD, the 200 um shunt MS mirrors MD (x100) and MZ takes 3/200 of the shunt current
+  PMOS mirror (x5) feeds the diode MD, the 200 um shunt MS mirrors MD (x50) and MZ takes 3/200 of the shunt current
   out of z, the node between RZ and CZ.
 - CM (0.1 pF) from VOUT into y sets the clamp loop's crossing, and VOUT's own rise lifts y on the edge.
 - The clamp has a z port that the plan did not list. It acts on CZ and leaves the pass gate alone.
@@ -93,9 +93,10 @@ The clamp (`xschem/clamp.sch`, in the core) now holds it near 1.26 V while the l
 | Worst PSR to 1 MHz, 10 mA | -23.3 dB | -23.8 dB | -24.7 dB |
 
 The figures are from sign-off sim on the schematic at commit 5655cdd (load_step, clamp, loop, psr and iq, and
-clamp_rest). Iq at tt is 96.5 uA, 2.7 uA above the figure without the clamp, which is the detector's tail. Over 12
+clamp_rest), with the first sizes (a 3:2 pair and MD at 2 um); the drawn clamp follows in "The clamp in the layout".
+Iq at tt is 96.5 uA, 2.7 uA above the figure without the clamp, which is the detector's tail. Over 12
 mismatch samples at tt (sign-off sim of the clamp bench, same commit) the threshold spans 49.8 to 75.1 mV (sigma 8.3 mV, mean less and plus 3 sigma 35.6 to 85.6 mV), and the regulated VOUT
-moves with sigma 4.8 mV. The threshold rises with temperature because the pair's offset is n kT/q ln 1.5. The
+moves with sigma 4.8 mV. The threshold rises with temperature because the pair's offset is n kT/q times the log of its width ratio. The
 worst margins were 60.9 / 67.9 / 52.1 deg and the worst PSR -23.3 / -23.9 / -24.7 dB without the clamp (sections
 below), so the clamp moves neither.
 
@@ -105,8 +106,33 @@ takes VOUT up by hundreds of millivolts within nanoseconds at 0 pF. On the relea
 2.6 uA. That lag is the remaining overshoot above the threshold. Most of the excess current then goes into CZ
 through MZ, and the shunt carries at most 1.0 mA (tt, 0 pF) to 1.6 mA (fast_hot, 100 pF).
 
-The core's layout does not draw the clamp yet, so on the extracted core the release edge is unchanged and the clamp
-bench has no shunt to read. The clamp rows stand in the pending list until the layout has it.
+### The clamp in the layout
+`layout/core.tcl` draws the clamp as the K devices. On the extracted core the release edge gives these figures
+(sign-off sim of load_step at commit 6caa9bc):
+
+| Corner | Release overshoot, 0 / 100 pF | Settling, 0 / 100 pF |
+|---|---|---|
+| tt | 112.8 / 114.2 mV | 1.8 / 4.7 mV |
+| slow_cold | 115.4 / 116.7 mV | 2.9 / 1.6 mV |
+| fast_hot | 106.8 / 109.2 mV | 0.3 / 8.9 mV |
+
+Three failures came first.
+
+- With the K devices at the right-hand ends of the existing rows, each clamp net ran the full width of the core to
+  the spines, and at tt with 100 pF the clamp and the loop relaxed between 1.0 and 1.39 V with a period near 3.5 us
+  after the release edge (settling 210 to 320 mV, commit e63f6a2). Deleting the wiring capacitance of the clamp's
+  nets in a copy of the extracted netlist ended it, and deleting only the 42 fF between kw and kg also did; y had
+  60 fF to node S where its track ran beside fvf_b. Moving tracks within the channels was not enough, so the clamp
+  now has the top row and its own channel, where its tracks are short (y 42 fF in all, against 174 fF).
+- With short tracks the overshoot at tt was 120.7 / 122.2 mV. A 0.08 pF CM brought tt under 120 mV but rang at
+  fast_hot with 100 pF, and 0.15 pF gave 122 / 125 mV at tt. The pair at 18:13 instead of 3:2 lowers the threshold
+  by about 11 mV and gives the table above.
+- While it held a pushed current at fast_hot with code 0, the clamp oscillated between 1.0 and 1.4 V at about
+  7 MHz (clamp bench on the schematic, commit 89df2ad), and each such run took minutes. MD at 4 um halves the
+  mirror's gain into the shunt and ends it; the release edge is unchanged to within 0.5 mV.
+- The clamp bench read the shunt's own drain current, which the extracted core does not have under one name. It
+  now takes the regulator's terminal currents (the current into VOUT plus the pass device's) less their rest value,
+  so on a 100 ns step the delay also counts the charge into the regulator's own capacitance on VOUT.
 
 ### Relaxation oscillation with nothing at y
 The first cut had no capacitor at y. Once tripped it oscillated with a period near 100 ns between 0.75 and 1.55 V,
@@ -128,7 +154,7 @@ PMOS mirrors of the drive) left it at 29 and 27 mV, because the FVF pulls the ga
 high. MZ now takes part of the shunt current out of z, which discharges CZ directly. With 1 um settling was 50 mV,
 with 4 um the clamp rang at fast_hot with 100 pF (161 mV overshoot), and 3 um gives the table above.
 
-### False trips on fast start-up ramps, not fixed
+### False trips on fast start-up ramps, fixed by the soft start
 On a VIN ramp of 1 or 10 us at 0.1 mA, VOUT rises by about 1 V within 100 ns once the loop wakes, and CFF carries
 nearly all of that edge to fb. The detector sees fb above its threshold while VOUT is still near 0.9 V, the clamp
 trips and chatters for about 1 us, and VOUT then overshoots its settled value. The startup_ramp bench gave these
@@ -146,8 +172,9 @@ subcircuit emptied):
 The slow ramps at 10 mA gain from the clamp and the fast ramps at 0.1 mA lose. A capacitor of 0.2 or 0.4 pF from y
 to ground took the tt points to 56 / 71 and 0 / 34 mV but the release overshoot to 130 to 150 mV (exploration), and
 removing MZ or CM made the fast_hot point worse (184 and 328 mV). The locked start-up row (10 us ramp, 20 us later)
-stays met at every corner (0.08 mV at worst). The planned soft start bounds how fast VOUT rises after lockout,
-which should remove the edge that trips the clamp; that has not been run.
+stays met at every corner (0.08 mV at worst). With the supervisor in, the reference and VOUT rise softly after the
+release, and the startup_ramp bench gives at most 0.3 mV at tt and 1.8 mV at fast_hot over every ramp and load
+(sign-off sim on the schematic at commit cf1a04e).
 
 ### Clamp bench
 Removing the pushed 12 mA within 0.1 us while the shunt still sank it took VOUT to 0 V, and a 2 us ramp down at
