@@ -10,7 +10,7 @@ The error amplifier drives a series RZ-CZ at voe, and a flipped voltage follower
 follower's shunt device is a fifth-width replica of the pass device under a cascode that tracks VOUT, so most of the
 supply ripple on the pass gate cancels the pass device's own. Two boosters act only on large errors at fb. Every
 device is a kit sg13_hv MOS, rppd resistor or cap_cmim capacitor. The core (error amplifier, buffer, boosters and the
-compensation capacitors) is drawn and extracted; bias, pass device, divider, comparator and level shifters are
+compensation capacitors, the overvoltage clamp) is drawn and extracted; bias, supervisor, pass device, divider, comparator and level shifters are
 simulated from their schematics.
 
 ## Ports
