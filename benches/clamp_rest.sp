@@ -26,13 +26,17 @@ meas tran rest avg total from=9u to=10u
 let rest_ua = 1e6*rest
 echo "rest_ua = $&rest_ua"
 
-* VIN ripple, with the bias on the same rail
+* VIN ripple, with the bias on the same rail; z is the node between RZ and CZ, a few hundred ohms from voe
 alter vsup acmag = 1
 ac dec 10 1k 10meg
 let vin_gain = abs(i(vout))
 meas ac vin_to_vout max vin_gain from=1k to=10meg
 let vin_us = 1e6*vin_to_vout
 echo "vin_gain_us = $&vin_us"
+let vin_z = abs(i(vz))
+meas ac vin_to_z max vin_z from=1k to=10meg
+let vin_z_us = 1e6*vin_to_z
+echo "vin_z_gain_us = $&vin_z_us"
 
 * VOUT, with fb following it through the divider
 alter vsup acmag = 0
@@ -43,5 +47,9 @@ let vout_gain = abs(i(vout))
 meas ac vout_to_vout max vout_gain from=1k to=10meg
 let vout_us = 1e6*vout_to_vout
 echo "vout_gain_us = $&vout_us"
+let vout_z = abs(i(vz))
+meas ac vout_to_z max vout_z from=1k to=10meg
+let vout_z_us = 1e6*vout_to_z
+echo "vout_z_gain_us = $&vout_z_us"
 .endc
 .end

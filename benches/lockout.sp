@@ -5,13 +5,14 @@ ISORA lockout thresholds
 
 * SUPPLY AND REFERENCE
 * Up from 0 V to just below the thresholds, then through both at 0.5 mV/us, where the comparator's delay costs about 2 mV of VIN
-VSUP vsup 0 PWL(0 0 10u 1.44 20u 1.44 100u 1.48 102u 1.50 122u 1.50 132u 1.45 212u 1.41)
+VSUP vsup 0 PWL(0 0 10u 1.44 20u 1.44 100u 1.48 102u {vdd} 122u {vdd} 132u 1.45 212u 1.41)
 RRAIL vrip vin 0.5
 VREFSRC vref_src 0 0.50
 RREF vref_src vref 10k
 
 * RIPPLE
-* 40 mV at 100 kHz on the 1.50 V plateau takes VIN down to 1.46 V, above the highest falling threshold allowed
+* 40 mV at 100 kHz on a plateau at the corner's supply; at 1.50 V it takes VIN down to 1.46 V, above the highest
+* falling threshold allowed
 BRIPPLE vrip vsup V = (time > 103u && time < 121u) ? 0.04*sin(2*3.14159265*100k*(time - 103u)) : 0
 
 * TRIM CODE
