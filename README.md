@@ -57,6 +57,24 @@ clamp's CM).
 
 ## Results
 
+Headline figures, worst over tt, slow_cold and fast_hot with the core extracted, from the CI run of commit ab18b6d
+(`signoff run signoff/isora.toml`), except the lockout thresholds, which come from the lockout bench over 12
+mismatch samples at each corner on the supervisor's schematic (sign-off sim at commit 4953ee5).
+
+| Figure | Limit | Result | Status |
+|---|---|---|---|
+| VOUT, untrimmed, every corner | 40 mV | 4.6 mV | met |
+| VOUT after the on-chip trim, under mismatch | 10 mV | 6.8 mV | met |
+| PSR to 1 MHz, 10 mA, 100 pF | -20 dB | -21.5 dB | met |
+| Phase margin, main loop | 45 deg | 50.6 deg | met |
+| Undershoot, 0.1 to 10 mA in 1 us | 80 mV | 248 mV | out of reach, pending |
+| Release overshoot, 10 to 0.1 mA in 1 us | 120 mV | 117 mV | met |
+| Settling after either edge | 12 mV | 8.9 mV | met |
+| Start-up overshoot, VIN ramps of 1 us to 1 ms | 60 mV | 1.9 mV | met |
+| Quiescent current, tt | 100 uA | 99.3 uA | met |
+| Lockout release, rising VIN | 1.47 V | 1.466 V | met |
+| Lockout hysteresis | 30 mV | 31.4 mV | met |
+
 The datasheet (doc/datasheet.md) holds the ports, the operating conditions, every row at every corner from the CI
 run, the untrimmed error split, the on-chip trim's budget, the model's agreement and the main curves.
 `signoff/pending` lists every row that is still unmet, with its reason.

@@ -134,6 +134,18 @@ Three failures came first.
   now takes the regulator's terminal currents (the current into VOUT plus the pass device's) less their rest value,
   so on a 100 ns step the delay also counts the charge into the regulator's own capacitance on VOUT.
 
+### Open after the first CI run with the clamp and the supervisor
+The CI run of commit ab18b6d met every new row of the clamp and the start-up at the locked corners, and showed three
+regressions, which stand in `signoff/pending` until they are mended.
+
+- At ss, 105 C, 1.5 V the release edge settles to 26.5 mV (0 pF) and 39.4 mV (100 pF) 2 us after the edge,
+  against 7.5 mV before the clamp. The locked corners settle within 8.9 mV.
+- The trim bench stopped in ngspice's transient operating point in 23 of 36 mismatch runs, so trimmed_output was not
+  measured.
+- The characteriser sweeps the reference against a held VOUT. The sweep now crosses the clamp's threshold, whose
+  sink on CZ adds to the boosters' current, and the lockout, so it finds no point of the error amplifier's current
+  limit inside the dead band and the model rows were not measured.
+
 ### Relaxation oscillation with nothing at y
 The first cut had no capacitor at y. Once tripped it oscillated with a period near 100 ns between 0.75 and 1.55 V,
 and the overshoot was 417 mV (tt, 0 pF, sign-off sim of load_step on the uncommitted first cut). y is a high-gain
