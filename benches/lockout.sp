@@ -56,10 +56,11 @@ meas tran gate_drop_max max gate_drop from=0 to=$&t_release
 meas tran vout_locked max v(vout) from=0 to=$&t_release
 meas tran ripple_hold max v(xdut.xloop.hold) from=103u to=122u
 
-* VOUT from 1.45 V down to the lockout, where an unstable loop would ring
+* VOUT while VIN falls from 1.444 V to the lockout, where an unstable loop would ring; the first 13 us after the step
+* from the corner's supply are left out, so the line transient does not count
 let t_window = t_lock - 0.5u
-meas tran window_high max v(vout) from=135u to=$&t_window
-meas tran window_low min v(vout) from=135u to=$&t_window
+meas tran window_high max v(vout) from=145u to=$&t_window
+meas tran window_low min v(vout) from=145u to=$&t_window
 let tail_vsd = v(vin) - v(xdut.xloop.xsup.tail)
 meas tran tail_vsd_fall find tail_vsd at=$&t_lock
 meas tran tail_vdsat_fall find @n.xprobe.nsg13_hv_pmos[vdss] at=$&t_lock
