@@ -157,8 +157,9 @@ bench on the supervisor's schematic, VIN moving at 0.5 mV/us, 12 mismatch sample
 | slow_hot_low (crossing), no mismatch | 1.463 V | 1.431 V | |
 | fast_hot_low (crossing), no mismatch | 1.463 V | 1.432 V | |
 
-With 40 mV of 100 kHz ripple on a 1.50 V supply the regulator stays released. Below the falling threshold the loop
-at 10 mA may be unstable in some mismatch samples (`signoff/pending`, lockout_window).
+With 40 mV of 100 kHz ripple on the corner's supply the regulator stays released. Close below the falling threshold
+the loop at 10 mA can be unstable in some mismatch samples, so the margin between the two is narrow (design notes,
+section Lockout window).
 
 The overvoltage clamp turns a 200 um shunt on when VOUT rises 34 to 56 mV above its regulated value over corners
 and codes, and it draws under 1 nA at rest (rows clamp_threshold and clamp_rest_current in the tables above). It

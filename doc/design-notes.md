@@ -42,9 +42,11 @@ The falling threshold must lie above the highest VIN at which the loop is unstab
 10 mA is unstable up to 1.40 V at tt, 1.41 V at slow_cold and 1.39 V at fast_hot, and keeps 51, 63 and 55 degrees at
 1.42 V (loop bench swept in 10 mV steps on the schematic, commit 93980ec; 0 and 100 pF alike). The margin moves fast
 with VIN (at tt, -97 degrees at 1.40 V and +14 degrees at 1.41 V), and in 12 mismatch samples at tt the margin at
-1.42 V spreads from -35 to 103 degrees (43 degrees and above at 1.43 V). In the lockout bench at 10 mA, with VIN falling from 1.45 V, one
-of 12 samples at tt and one at slow_cold rang or stopped before their lockout engaged (commit 4953ee5), so the
-lockout_window row stays listed.
+1.42 V spreads from -35 to 103 degrees (43 degrees and above at 1.43 V). In the lockout bench at 10 mA, with VIN falling from a 1.50 V
+plateau, one of 12 samples at tt and one at slow_cold rang or stopped before their lockout engaged (commit 4953ee5).
+With the plateau at the corner's supply and the window from 1.444 V, every sample at every corner stays within
+0.14 mV (CI run of commit 1522d5d), so the lockout_window row is met, but the small-signal margin at 1.42 V shows how
+narrow the window is, and the attempts below stand as the record of it.
 
 The cause is the gds cancellation itself. M2 and the pass device are both in triode at these supplies (M2's VSD is
 75 mV at 1.40 V and 10 mA, tt), and M2's drain follows VOUT through its cascode, so M2 feeds back VOUT's own change
