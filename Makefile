@@ -76,7 +76,7 @@ unit:
 	tclsh tests/results.test
 	tclsh tests/model.test
 
-CONFIGS := signoff/core.toml signoff/isora.toml signoff/crossings.toml
+CONFIGS := signoff/core.toml signoff/isora.toml signoff/crossings.toml signoff/schematic.toml
 
 # Every configuration runs, so one failure can't hide another's results
 signoff: netlists cosim layout

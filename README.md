@@ -119,7 +119,7 @@ The kit rule script is Python because it needs a layout geometry library, which 
 | `benches/` | one ngspice deck per bench, the trim bench command and the loop-margin script |
 | `trim/` | the trim routine |
 | `tests/` | unit tests; `tests/cases/` inputs written here, `tests/faults/` planted faults |
-| `signoff/` | `isora.toml` (whole regulator, locked `isora.limits.toml`, own rows); `core.toml` (drawn core, locked `core.limits.toml`); `crossings.toml`, two supply and temperature crossings; `isora_benches.toml`, the benches and options they share; `pending` |
+| `signoff/` | `isora.toml` (whole regulator, locked `isora.limits.toml`, own rows); `core.toml` (drawn core, locked `core.limits.toml`); `crossings.toml`, two supply and temperature crossings; `schematic.toml`, start-up at 1 to 3 mA with every block from its schematic; `isora_benches.toml`, the benches and options they share; `pending` |
 | `rtl/` | `trim_search.sv`, the trim search state machine |
 | `flow/` | `trim_flow.tcl`, `config.mk` and `constraint.sdc` for the stock flow |
 | `model/` | `isora.va`, the Verilog-A model; `characterise.tcl` and `extract.tcl`, the characteriser; `records.tcl`, the long records |
