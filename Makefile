@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := bias supervisor error_amp buffer boost clamp pass_device divider comparator level_shifter
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice build/netlist/core_drawn.spice
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 MAIN_BENCHES := regulation psr loop load_step startup iq
 
@@ -20,9 +20,13 @@ build/netlist/%.spice: xschem/%.sch
 	  -n -s -q -x -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
-# The drawn core's schematic: its leaves and the hand-written level above them
+# The core's schematic: its leaves and the hand-written level above them, with their wire loads
 build/netlist/core.spice: build/netlist/error_amp.spice build/netlist/buffer.spice build/netlist/boost.spice build/netlist/clamp.spice spice/core.spice
 	cat $^ > $@
+
+# What the layout must match: the same without the wire loads, which LVS can't draw
+build/netlist/core_drawn.spice: build/netlist/core.spice
+	grep -vw cparasitic $< > $@
 
 # The search logic for ngspice's d_cosim
 cosim: build/cosim/trim_cosim.vvp

@@ -233,3 +233,8 @@ were built.
      - major
      - A replica of the pass device senses its current against a bias current and pulls the gate up.
      - Not built yet; listed in ``signoff/pending`` as current_limit.
+   * - N6
+     - Start-up into 1.5 to 2 mA with 100 pF, -40 C, 1.5 V ends in a limit cycle.
+     - blocker
+     - MPU 3 um, not 10 um; schematics carry the layout's wire loads.
+     - ``startup`` at 1 to 3 mA, four corners (in CI).

@@ -23,7 +23,7 @@ set devices {
     MTOP  pmos  384   4     24  4  {gate pbias vin vin}
     MD    nmos  2     0.5   1   1  {pu fvf_b gnd gnd}
     MPL   pmos  32    4     2   1  {pu pbias vin vin}
-    MPU   pmos  10    0.45  1   1  {gate pu vin vin}
+    MPU   pmos  3     0.45  1   1  {gate pu vin vin}
     MBT   pmos  96    4     6   2  {btail pbias vin vin}
     MBF   pmos  10    0.5   1   1  {yd fb btail btail}
     MBR   pmos  10    0.5   1   1  {yo vref btail btail}

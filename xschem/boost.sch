@@ -133,3 +133,20 @@ C {lab_pin.sym} 700 -190 0 1 {name=l34 lab=voe}
 N 700 -160 730 -160 {lab=gnd}
 C {lab_pin.sym} 730 -160 0 1 {name=l35 lab=gnd}
 C {lab_pin.sym} 700 -130 0 1 {name=l36 lab=gnd}
+T {WIRE LOADS} -200 0 0 0 0.3 0.3 {}
+T {from the core's extraction: each net's total wiring capacitance, the share to VIN where it passes 10 fF} -200 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -200 120 0 0 {name=CW1 model=cparasitic C=11f spiceprefix=X}
+C {lab_pin.sym} -200 90 0 0 {name=lw1 lab=btail}
+C {lab_pin.sym} -200 150 0 0 {name=lw2 lab=vin}
+C {sg13g2_pr/cap_cpara.sym} -120 120 0 0 {name=CW2 model=cparasitic C=53f spiceprefix=X}
+C {lab_pin.sym} -120 90 0 0 {name=lw3 lab=btail}
+C {lab_pin.sym} -120 150 0 0 {name=lw4 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -40 120 0 0 {name=CW3 model=cparasitic C=46f spiceprefix=X}
+C {lab_pin.sym} -40 90 0 0 {name=lw5 lab=yo}
+C {lab_pin.sym} -40 150 0 0 {name=lw6 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 40 120 0 0 {name=CW4 model=cparasitic C=38f spiceprefix=X}
+C {lab_pin.sym} 40 90 0 0 {name=lw7 lab=yd}
+C {lab_pin.sym} 40 150 0 0 {name=lw8 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 120 120 0 0 {name=CW5 model=cparasitic C=33f spiceprefix=X}
+C {lab_pin.sym} 120 90 0 0 {name=lw9 lab=pd}
+C {lab_pin.sym} 120 150 0 0 {name=lw10 lab=gnd}

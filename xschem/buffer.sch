@@ -130,8 +130,9 @@ N 720 -200 750 -200 {lab=gnd}
 C {lab_pin.sym} 750 -200 0 1 {name=l24 lab=gnd}
 C {lab_pin.sym} 720 -170 0 1 {name=l25 lab=gnd}
 T {PULL-UP} -160 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 -330 0 0 {name=MPU l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {class-AB pull-up, about 2 mA when S rises; 20 um and wider set up a limit cycle with the boosters} 20 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 -330 0 0 {name=MPU l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {class-AB pull-up, 70 to 160 uA over the corners with the gate at 0.6 V, two to five times I_TOP.
+7 um and wider lift the gate fast enough to sustain a limit cycle after start-up at 1 to 2 mA} 20 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 140 -360 0 1 {name=l26 lab=vin}
 N 140 -330 170 -330 {lab=vin}
 C {lab_pin.sym} 170 -330 0 1 {name=l27 lab=vin}
@@ -155,3 +156,17 @@ C {lab_pin.sym} -140 -200 0 0 {name=l33 lab=fvf_b}
 N -80 -200 -50 -200 {lab=gnd}
 C {lab_pin.sym} -50 -200 0 1 {name=l34 lab=gnd}
 C {lab_pin.sym} -80 -170 0 1 {name=l35 lab=gnd}
+T {WIRE LOADS} -320 280 0 0 0.3 0.3 {}
+T {from the core's extraction: each net's total wiring capacitance, the share to VIN where it passes 10 fF} -320 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -320 400 0 0 {name=CW1 model=cparasitic C=236f spiceprefix=X}
+C {lab_pin.sym} -320 370 0 0 {name=lw1 lab=m2d}
+C {lab_pin.sym} -320 430 0 0 {name=lw2 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -240 400 0 0 {name=CW2 model=cparasitic C=187f spiceprefix=X}
+C {lab_pin.sym} -240 370 0 0 {name=lw3 lab=m2s}
+C {lab_pin.sym} -240 430 0 0 {name=lw4 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -160 400 0 0 {name=CW3 model=cparasitic C=83f spiceprefix=X}
+C {lab_pin.sym} -160 370 0 0 {name=lw5 lab=cg}
+C {lab_pin.sym} -160 430 0 0 {name=lw6 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -80 400 0 0 {name=CW4 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} -80 370 0 0 {name=lw7 lab=pu}
+C {lab_pin.sym} -80 430 0 0 {name=lw8 lab=gnd}

@@ -98,3 +98,20 @@ C {lab_pin.sym} 1720 -330 0 1 {name=l47 lab=z}
 C {lab_pin.sym} 1680 -300 0 0 {name=l48 lab=g}
 C {lab_pin.sym} 1720 -270 0 1 {name=l49 lab=gnd}
 C {lab_pin.sym} 1720 -300 0 1 {name=l50 lab=gnd}
+T {WIRE LOADS} -300 0 0 0 0.3 0.3 {}
+T {from the core's extraction: each net's total wiring capacitance, the share to VIN where it passes 10 fF} -300 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -300 120 0 0 {name=CW1 model=cparasitic C=53f spiceprefix=X}
+C {lab_pin.sym} -300 90 0 0 {name=lw1 lab=g}
+C {lab_pin.sym} -300 150 0 0 {name=lw2 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -220 120 0 0 {name=CW2 model=cparasitic C=42f spiceprefix=X}
+C {lab_pin.sym} -220 90 0 0 {name=lw3 lab=y}
+C {lab_pin.sym} -220 150 0 0 {name=lw4 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -140 120 0 0 {name=CW3 model=cparasitic C=32f spiceprefix=X}
+C {lab_pin.sym} -140 90 0 0 {name=lw5 lab=tail}
+C {lab_pin.sym} -140 150 0 0 {name=lw6 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -60 120 0 0 {name=CW4 model=cparasitic C=27f spiceprefix=X}
+C {lab_pin.sym} -60 90 0 0 {name=lw7 lab=d}
+C {lab_pin.sym} -60 150 0 0 {name=lw8 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 20 120 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 20 90 0 0 {name=lw9 lab=w}
+C {lab_pin.sym} 20 150 0 0 {name=lw10 lab=gnd}

@@ -79,3 +79,20 @@ C {lab_pin.sym} 400 20 0 0 {name=l16 lab=gnd}
 C {lab_pin.sym} 400 -340 0 0 {name=l18 lab=tail}
 C {lab_pin.sym} 280 -70 0 0 {name=l19 lab=cas}
 C {lab_pin.sym} 520 -70 0 1 {name=l20 lab=cb}
+T {WIRE LOADS} 40 80 0 0 0.3 0.3 {}
+T {from the core's extraction: each net's total wiring capacitance, the share to VIN where it passes 10 fF} 40 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 40 200 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 40 170 0 0 {name=lw1 lab=tail}
+C {lab_pin.sym} 40 230 0 0 {name=lw2 lab=vin}
+C {sg13g2_pr/cap_cpara.sym} 120 200 0 0 {name=CW2 model=cparasitic C=66f spiceprefix=X}
+C {lab_pin.sym} 120 170 0 0 {name=lw3 lab=tail}
+C {lab_pin.sym} 120 230 0 0 {name=lw4 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=CW3 model=cparasitic C=65f spiceprefix=X}
+C {lab_pin.sym} 200 170 0 0 {name=lw5 lab=dg}
+C {lab_pin.sym} 200 230 0 0 {name=lw6 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 280 200 0 0 {name=CW4 model=cparasitic C=21f spiceprefix=X}
+C {lab_pin.sym} 280 170 0 0 {name=lw7 lab=cas}
+C {lab_pin.sym} 280 230 0 0 {name=lw8 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 360 200 0 0 {name=CW5 model=cparasitic C=21f spiceprefix=X}
+C {lab_pin.sym} 360 170 0 0 {name=lw9 lab=cb}
+C {lab_pin.sym} 360 230 0 0 {name=lw10 lab=gnd}

@@ -50,7 +50,8 @@ a small sink on CZ, which holds the release edge of the load step near 115 mV.
 
 The core (error_amp, buffer, boost, clamp, CC, CF and CFF) is drawn in Magic by `layout/core.tcl` and simulated from its
 extracted netlist in every sign-off run; bias, supervisor, pass device and divider are simulated from their
-schematics. The core is 488 by 318 um, of which 50,300 um2 is MIM (CZ as ten 7 pF devices, CFF, CC, CF and the
+schematics. The core's schematics carry the wire loads of its layout, and `signoff/schematic.toml` runs the start-up
+with every block from its schematic. The core is 488 by 318 um, of which 50,300 um2 is MIM (CZ as ten 7 pF devices, CFF, CC, CF and the
 clamp's CM).
 
 ![Core layout](doc/core_layout.png)
@@ -114,7 +115,7 @@ The kit rule script is Python because it needs a layout geometry library, which 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics: bias, supervisor, error_amp, buffer, boost, clamp, pass_device, comparator, level_shifter (drawn as sheets), divider and its generator `draw_divider.tcl` |
-| `spice/` | hand-written levels: `core.spice` (error amplifier, buffer, boosters, clamp, drive hold, CC, CF, CFF), `isora.spice` (`isora_loop` with the supervisor, `isora`, `isora_trim`) |
+| `spice/` | hand-written levels: `core.spice` (error amplifier, buffer, boosters, clamp, drive hold, CC, CF, CFF, and the layout's wire loads), `isora.spice` (`isora_loop` with the supervisor, `isora`, `isora_trim`) |
 | `layout/` | `core.tcl`, the core's Magic layout; `kit_rules.py`, LU.b and wide-metal spacing; `plot.py`, the layout picture |
 | `benches/` | one ngspice deck per bench, the trim bench command and the loop-margin script |
 | `trim/` | the trim routine |
