@@ -116,9 +116,10 @@ proc limit_text {row} {
     return [join $parts ", "]
 }
 
-# The netlist a figure comes from. The models kind marks every analog run "schematic", but the core
-# is extracted in each bench that holds it; the leaf benches run their own blocks' schematics.
-proc source_of {row netlist} {
+# The netlist a figure comes from. The models kind marks every analog run "schematic", but where the
+# configuration draws the core it is extracted in each bench that holds it; the leaf benches run their own
+# blocks' schematics.
+proc source_of {row netlist {drawn 1}} {
     set bench [lindex [split [dict get $row figure] .] 0]
     switch -- $bench {
         comparator - level_shifter - boost_rest {return "schematic"}
@@ -126,14 +127,19 @@ proc source_of {row netlist} {
         trim_flow {return "routed"}
         model {return "model, core extracted"}
     }
-    if {$netlist eq "schematic"} {
+    if {$netlist eq "schematic" && $drawn} {
         return "core extracted"
     }
     return $netlist
 }
 
+# Whether a configuration gives any cell a layout
+proc has_layout {path} {
+    return [regexp -line {^\s*layout\s*=} [read_file $path]]
+}
+
 # TABLE
-proc table {rows values netlists pending config} {
+proc table {rows values netlists pending config {drawn 1}} {
     set corners {}
     dict for {name by_corner} $values {
         foreach corner [dict keys $by_corner] {
@@ -171,7 +177,7 @@ proc table {rows values netlists pending config} {
             set status "$status, pending"
         }
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-        lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [source_of $row [dict get $netlists $name]] | $status |"
+        lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [source_of $row [dict get $netlists $name] $drawn] | $status |"
     }
     return [join $lines \n]
 }
@@ -209,7 +215,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         lassign [read_values $csv] values netlists
         set body "Worst figure at each corner from $label.\n\n"
-        append body [table [read_rows [lrange $argv 4 end]] $values $netlists [pending_keys signoff/pending] $config]
+        set drawn [has_layout signoff/$config.toml]
+        append body [table [read_rows [lrange $argv 4 end]] $values $netlists [pending_keys signoff/pending] $config $drawn]
         set sheet doc/datasheet.md
         set text [splice [read_file $sheet] $section $body]
         set channel [open $sheet w]

@@ -308,11 +308,35 @@ The layout now places the booster devices at the row ends beside the spines, whi
 32 fF (commit 7a854aa).
 
 ## Limit cycle after start-up, slow and cold
-At slow_cold with 10 mA and 100 pF, VOUT swung between 0 and 1.43 V with a 140 ns period from the end of start-up
-onwards (sign-off sim of the startup bench, circuit of commit a79142c with the booster changes above). Each time node
-S rose, the class-AB pull-up MPU (40 um) lifted the gate in nanoseconds and turned the pass device off, VOUT fell to
-0 V, the droop booster and the error amplifier drove the gate back down and VOUT overshot to VIN. A 10 um MPU (about
-2 mA) ends the cycle; 20 um still cycles. The startup row went from 220 mV to 0.07 mV at slow_cold.
+After the lockout releases at slow_cold, VOUT can fall into a limit cycle that never ends. Each time VOUT rises, CC
+lifts node S, MD pulls pu down and the class-AB pull-up MPU lifts the pass gate within nanoseconds. The pass device
+turns off, VOUT falls and takes S with it, M1 pulls the gate back down and VOUT overshoots again.
+
+- With MPU at 40 um, VOUT swung between 0 and 1.43 V with a 140 ns period at 10 mA and 100 pF (sign-off sim of the
+  startup bench, circuit of commit a79142c). 20 um still cycled, and 10 um ended the cycle at 10 mA.
+- With 10 um the cycle came back at the loads between the locked row's 0.1 and 10 mA, which no bench ran. At slow_cold
+  with 2 mA and 100 pF VOUT swung between 0.77 and 1.42 V at about 15 MHz, and at the typical process at 1.5 V, -40 C
+  between 0.78 and 1.45 V (exploration, schematic). In `signoff run signoff/schematic.toml` at commit 6250edb the runs
+  at 1.5, 2 and 3 mA at slow_cold and at 1.5 mA at the typical process at 1.5 V, -40 C went on until each reached its
+  30 minute limit, while 1 mA read 5.4 mV at slow_cold. The extracted core settled in the same cases.
+- The schematic had no wire loads then. In exploration at slow_cold and 2 mA, the layout's 62 fF on pu alone left VOUT
+  stuck near 0.1 V, while all of the layout's wire loads together let it settle, so the margin was small.
+- MPU is 3 um now (70 to 160 uA over the corners with the gate at 0.6 V). In exploration with those 62 fF on pu, 7 um
+  still cycled at 1 and 1.5 mA, while 5 um settled at 1, 1.5 and 2 mA and 4 and 3 um at 1, 1.5 and 3 mA. The release
+  edge is the same within 0.05 mV with MPU at 3, 5 or 10 um (load_step on the schematic at the three corners), since
+  the clamp now carries that edge.
+
+The core's leaf schematics and `spice/core.spice` carry the layout's wire loads now: each net's total wiring
+capacitance from the core's extraction, the share to VIN where it passes 10 fF. LVS compares the layout with the same
+netlist less the loads (`build/netlist/core_drawn.spice`). `signoff/schematic.toml` runs the start-up at 1, 1.5, 2 and
+3 mA with 100 pF with every block from its schematic, at the three corners and at the typical process at 1.5 V, -40 C,
+and meets 12 mV at each with 9.96 mV at worst (slow_cold, 3 mA; sign-off run of commit fc58f87). A VIN rising at 1
+mV/us from 1.40 to 1.55 V into 1 and 2 mA at slow_cold settles too (exploration, schematic).
+
+The start-up at slow_cold is slow rather than unstable. The lockout releases about 13 us after VIN has reached 1.50 V,
+so VOUT is still rising at the 30 us check. At 1 mA the schematic reads 9.9 mV with the wire loads against 5.4 mV
+without them. In 12 mismatch samples at slow_cold with 1 and 2 mA (exploration, schematic) none cycled, but 5 of 12
+read 13.0 to 26.5 mV, because VOUT came up as late as 26 us. The locked row and the rows above run without mismatch.
 
 ## Start-up on slow input ramps, three attempts
 VOUT must not overshoot its settled value by more than 60 mV for VIN ramps of 1 us to 1 ms. At tt it overshoots by
