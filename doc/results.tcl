@@ -122,7 +122,7 @@ proc limit_text {row} {
 proc source_of {row netlist {drawn 1}} {
     set bench [lindex [split [dict get $row figure] .] 0]
     switch -- $bench {
-        comparator - level_shifter - boost_rest {return "schematic"}
+        comparator - level_shifter - boost_rest - clamp_rest {return "schematic"}
         trim_fsm {return "RTL"}
         trim_flow {return "routed"}
         model {return "model, core extracted"}

@@ -58,9 +58,8 @@ clamp's CM).
 
 ## Results
 
-Headline figures, worst over tt, slow_cold and fast_hot with the core extracted, from the CI run of commit ab18b6d
-(`signoff run signoff/isora.toml`), except the lockout thresholds, which come from the lockout bench over 12
-mismatch samples at each corner on the supervisor's schematic (sign-off sim at commit 4953ee5).
+Headline figures, worst over tt, slow_cold and fast_hot with the core extracted, from the CI run of commit 1e6fe14
+(`signoff run signoff/isora.toml`). The lockout and trimmed figures are the worst of their mismatch samples.
 
 | Figure | Limit | Result | Status |
 |---|---|---|---|

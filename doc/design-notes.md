@@ -328,8 +328,10 @@ turns off, VOUT falls and takes S with it, M1 pulls the gate back down and VOUT 
 
 The core's leaf schematics and `spice/core.spice` carry the layout's wire loads now: each net's total wiring
 capacitance from the core's extraction, the share to VIN where it passes 10 fF. LVS compares the layout with the same
-netlist less the loads (`build/netlist/core_drawn.spice`). `signoff/schematic.toml` runs the start-up at 1, 1.5, 2 and
-3 mA with 100 pF with every block from its schematic, at the three corners and at the typical process at 1.5 V, -40 C,
+netlist less the loads (`build/netlist/core_drawn.spice`). The leaf benches see them too: at fast_hot the boosters'
+rest gain from VIN is 1.03 uS against 0.43 uS without them, and the clamp's rest gain from VOUT is at most 5.4 uS
+against 4.2 uS (CI runs of commits 1e6fe14 and ab18b6d). `signoff/schematic.toml` runs the start-up at 1, 1.5, 2 and 3
+mA with 100 pF with every block from its schematic, at the three corners and at the typical process at 1.5 V, -40 C,
 and meets 12 mV at each with 9.96 mV at worst (slow_cold, 3 mA; sign-off run of commit fc58f87). A VIN rising at 1
 mV/us from 1.40 to 1.55 V into 1 and 2 mA at slow_cold settles too (exploration, schematic).
 
