@@ -65,11 +65,11 @@ Headline figures, worst over tt, slow_cold and fast_hot with the core extracted,
 |---|---|---|---|
 | VOUT, untrimmed, every corner | 40 mV | 4.6 mV | met |
 | VOUT after the on-chip trim, under mismatch | 10 mV | 6.8 mV | met |
-| PSR to 1 MHz, 10 mA, 100 pF | -20 dB | -21.5 dB | met |
+| PSR to 1 MHz, 10 mA, 100 pF | -20 dB | -21.5 dB at these three corners; fails at 105 C with VIN from the bottom to the middle of its range, at the typical, slow and fast processes | unmet, pending |
 | Phase margin, main loop | 45 deg | 50.6 deg | met |
 | Undershoot, 0.1 to 10 mA in 1 us | 80 mV | 248 mV | out of reach, pending |
 | Release overshoot, 10 to 0.1 mA in 1 us | 120 mV | 117 mV | met |
-| Settling after either edge | 12 mV | 8.9 mV | met |
+| Settling, from 2 us after the end of either edge | 12 mV | 8.9 mV | met |
 | Start-up overshoot, VIN ramps of 1 us to 1 ms | 60 mV | 1.9 mV | met |
 | Quiescent current, tt | 100 uA | 99.3 uA | met |
 | Lockout release, rising VIN | 1.47 V | 1.466 V | met |

@@ -1,9 +1,11 @@
 # ISORA datasheet
 
 ISORA is a capacitor-less low-dropout regulator for the CDR and SerDes supply of an optical-link transceiver on IHP
-SG13G2. It takes a 1.5 to 1.8 V rail and delivers 1.20 V at 0.1 to 10 mA into 0 to 100 pF from -40 to 105 C, with
-supply rejection of at least 20 dB up to 1 MHz and no external capacitor. The output is set by a 0.50 V reference
-and a trimmed divider of ratio 2.4. At power-up an on-chip search sets the five-bit trim code from a comparator that
+SG13G2. It takes a 1.5 to 1.8 V rail and delivers 1.20 V at 0.1 to 10 mA into 0 to 100 pF from -40 to 105 C with no
+external capacitor. Its supply rejection is at least 20 dB up to 1 MHz at the tt, slow_cold and fast_hot corners, but
+at 105 C with VIN from the bottom to the middle of its range it falls short of 20 dB at 1 MHz at the typical, slow
+and fast processes (row crossing_psr_1meg, pending). The output is set by a 0.50 V reference and a trimmed divider
+of ratio 2.4. At power-up an on-chip search sets the five-bit trim code from a comparator that
 reads a fixed tap of the divider.
 
 The error amplifier drives a series RZ-CZ at voe, and a flipped voltage follower drives the 4 mm pass device. The
@@ -130,6 +132,9 @@ Worst figure at each corner from the CI run of commit 1e6fe14 (`signoff run sign
 | clamp_rest_vout | at most 10 | uS | 5.07 | 5.39 | 4.84 | schematic | met |
 | clamp_rest_vin | at most 1 | uS | 0.0899 | 0.103 | 0.0821 | schematic | met |
 <!-- end of results isora -->
+
+Settling (rows settling and crossing_settling) is the largest |VOUT - final| from 2 us after the end of each 1 us load
+edge, with the final value taken 10 us after the end of that edge.
 
 Not measured in that run: trimmed_output and untrimmed_spread (the trim bench stopped in 24 of 36 runs), and
 model_psr_agreement and model_psr (the characteriser stopped). `signoff/pending` gives the reasons.

@@ -273,8 +273,8 @@ bench at the same point (sign-off sim of psr_split and loop, extracted core, cir
 | ff, 105 C, 1.5 V | 6.98, -17 deg | 5.96, 155 deg | 0.13, 89 deg | 1.43, 26 deg | 1.40 | 2.5 |
 
 The cascode turns the gate error round so that it cancels most of the pass device's term, and the filtered rail
-leaves the tap tree at a tenth of the rest. What is left is the imperfect cancellation, which is worst at ff, 105 C,
-1.5 V, where the worst PSR to 1 MHz is -18.6 dB.
+leaves the tap tree at a tenth of the rest. What is left is the imperfect cancellation, which of these points is worst at
+ff, 105 C, 1.5 V, where the worst PSR to 1 MHz is -18.6 dB.
 
 The pass device's length moves the cancellation. With the pass device at 0.6 um instead of 0.45 um, the model bench
 at tt gave a worst transistor PSR to 1 MHz of -25.0 dB, and with 0.4 um -22.4 dB (sign-off sim of the model bench on
