@@ -117,17 +117,19 @@ proc limit_text {row} {
 }
 
 # The netlist a figure comes from. The models kind marks every analog run "schematic", but where the
-# configuration draws the core it is extracted in each bench that holds it; the leaf benches run their own
-# blocks' schematics.
-proc source_of {row netlist {drawn 1}} {
+# configuration draws the core it is extracted in each bench deck that includes the regulator; a leaf deck
+# (benches/NAME.sp without spice/isora.spice) runs its own block's schematic.
+proc source_of {row netlist {drawn 1} {decks benches}} {
     set bench [lindex [split [dict get $row figure] .] 0]
     switch -- $bench {
-        comparator - level_shifter - boost_rest - clamp_rest {return "schematic"}
         trim_fsm {return "RTL"}
         trim_flow {return "routed"}
         model {return "model, core extracted"}
     }
     if {$netlist eq "schematic" && $drawn} {
+        if {![regexp -line {^\.include\s+\S*/isora\.spice\s*$} [read_file [file join $decks $bench.sp]]]} {
+            return "schematic"
+        }
         return "core extracted"
     }
     return $netlist
@@ -139,7 +141,7 @@ proc has_layout {path} {
 }
 
 # TABLE
-proc table {rows values netlists pending config {drawn 1}} {
+proc table {rows values netlists pending config {drawn 1} {decks benches}} {
     set corners {}
     dict for {name by_corner} $values {
         foreach corner [dict keys $by_corner] {
@@ -177,7 +179,7 @@ proc table {rows values netlists pending config {drawn 1}} {
             set status "$status, pending"
         }
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-        lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [source_of $row [dict get $netlists $name] $drawn] | $status |"
+        lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [source_of $row [dict get $netlists $name] $drawn $decks] | $status |"
     }
     return [join $lines \n]
 }

@@ -5,23 +5,23 @@ name = "tt"
 
 [[spec]]
 name = "ceiling"
-figure = "bench.high"
+figure = "results_core.high"
 max = 10
 unit = "mV"
 
 [[spec]]
 name = "floor"
-figure = "bench.low"
+figure = "results_core.low"
 min = 45
 unit = "deg"
 
 [[spec]]
 name = "window"
-figure = "bench.offset"
+figure = "results_core.offset"
 min = -2
 max = 2
 unit = "mV"
 
 [[spec]]
 name = "spread"
-figure = "bench.spread"
+figure = "results_core.spread"

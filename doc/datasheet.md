@@ -173,16 +173,9 @@ Worst figure at each corner from the same CI run (`signoff run signoff/schematic
 ## Power-up and overvoltage
 
 The supervisor holds the pass gate at VIN and the drive at no-drive until VIN passes the rising threshold, and then
-releases the core's reference from 0 V to VREF in about 15 us. It engages again at the falling threshold. Lockout
-bench on the supervisor's schematic, VIN moving at 0.5 mV/us, 12 mismatch samples at each corner (commit 4953ee5):
-
-| Corner | Rising threshold | Falling threshold | Hysteresis |
-|---|---|---|---|
-| tt | 1.458 to 1.464 V | 1.425 to 1.431 V | 32.6 to 32.9 mV |
-| slow_cold | 1.456 to 1.462 V | 1.423 to 1.428 V | 33.5 to 33.9 mV |
-| fast_hot | 1.460 to 1.466 V | 1.428 to 1.434 V | 31.4 to 31.8 mV |
-| slow_hot_low (crossing), no mismatch | 1.463 V | 1.431 V | |
-| fast_hot_low (crossing), no mismatch | 1.463 V | 1.432 V | |
+releases the core's reference from 0 V to VREF in about 15 us. It engages again at the falling threshold. The
+lockout bench moves VIN through both thresholds at 0.5 mV/us, over 12 mismatch samples at each locked corner and
+without mismatch at the crossings; the thresholds and the hysteresis are the lockout rows in the tables above.
 
 With 40 mV of 100 kHz ripple on the corner's supply the regulator stays released. Close below the falling threshold
 the loop at 10 mA can be unstable in some mismatch samples, so the margin between the two is narrow (design notes,
