@@ -14,10 +14,10 @@ proc read_file {path} {
     return $text
 }
 
-# ROWS
-# The [[spec]] tables of the limits files, as name -> {about limit directions}
-proc read_rows {paths} {
-    set rows [dict create]
+# TABLES
+# The [[NAME]] tables of TOML files, as name -> {key value ...}; values keep their TOML text, quotes trimmed
+proc read_tables {paths header} {
+    set tables [dict create]
     foreach path $paths {
         set inside 0
         set current [dict create]
@@ -27,16 +27,34 @@ proc read_rows {paths} {
             set line [string trim $line]
             if {[string match {\[*} $line]} {
                 if {$inside && [dict exists $current name]} {
-                    dict set rows [dict get $current name] $current
+                    dict set tables [dict get $current name] $current
                 }
-                set inside [expr {$line eq {[[spec]]}}]
+                set inside [expr {$line eq $header}]
                 set current [dict create]
             } elseif {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
                 dict set current $key [string trim $value {"}]
             }
         }
     }
-    return $rows
+    return $tables
+}
+
+# ROWS
+# The [[spec]] tables of the limits files
+proc read_rows {paths} {
+    return [read_tables $paths {[[spec]]}]
+}
+
+# BENCHES
+# The [[bench]] tables of a configuration and of the files it includes
+proc read_benches {config} {
+    set paths [list $config]
+    if {[regexp -line {^include\s*=\s*(.*)$} [read_file $config] -> list]} {
+        foreach {- path} [regexp -all -inline {"([^"]+)"} $list] {
+            lappend paths $path
+        }
+    }
+    return [read_tables $paths {[[bench]]}]
 }
 
 # VALUES
@@ -117,22 +135,30 @@ proc limit_text {row} {
 }
 
 # The netlist a figure comes from. The models kind marks every analog run "schematic", but where the
-# configuration draws the core it is extracted in each bench deck that includes the regulator; a leaf deck
-# (benches/NAME.sp without spice/isora.spice) runs its own block's schematic.
-proc source_of {row netlist {drawn 1} {decks benches}} {
+# configuration draws the core it is extracted in each bench that holds the regulator: a deck that includes
+# spice/isora.spice, or a command given the core's cell. A leaf deck runs its own block's schematic.
+proc source_of {row netlist drawn benches} {
     set bench [lindex [split [dict get $row figure] .] 0]
     switch -- $bench {
         trim_fsm {return "RTL"}
         trim_flow {return "routed"}
         model {return "model, core extracted"}
     }
-    if {$netlist eq "schematic" && $drawn} {
-        if {![regexp -line {^\.include\s+\S*/isora\.spice\s*$} [read_file [file join $decks $bench.sp]]]} {
-            return "schematic"
-        }
-        return "core extracted"
+    if {$netlist ne "schematic" || !$drawn} {
+        return $netlist
     }
-    return $netlist
+    if {![dict exists $benches $bench]} {
+        fail "no bench $bench"
+    }
+    set entry [dict get $benches $bench]
+    if {[dict exists $entry deck]} {
+        set holds [regexp -line {^\.include\s+\S*/isora\.spice\s*$} [read_file [dict get $entry deck]]]
+    } elseif {[dict exists $entry cell]} {
+        set holds [regexp {"core"} [dict get $entry cell]]
+    } else {
+        fail "bench $bench has neither a deck nor a cell"
+    }
+    return [expr {$holds ? "core extracted" : "schematic"}]
 }
 
 # Whether a configuration gives any cell a layout
@@ -141,7 +167,7 @@ proc has_layout {path} {
 }
 
 # TABLE
-proc table {rows values netlists pending config {drawn 1} {decks benches}} {
+proc table {rows values netlists pending config drawn benches} {
     set corners {}
     dict for {name by_corner} $values {
         foreach corner [dict keys $by_corner] {
@@ -179,7 +205,7 @@ proc table {rows values netlists pending config {drawn 1} {decks benches}} {
             set status "$status, pending"
         }
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-        lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [source_of $row [dict get $netlists $name] $drawn $decks] | $status |"
+        lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [source_of $row [dict get $netlists $name] $drawn $benches] | $status |"
     }
     return [join $lines \n]
 }
@@ -218,7 +244,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lassign [read_values $csv] values netlists
         set body "Worst figure at each corner from $label.\n\n"
         set drawn [has_layout signoff/$config.toml]
-        append body [table [read_rows [lrange $argv 4 end]] $values $netlists [pending_keys signoff/pending] $config $drawn]
+        set benches [read_benches signoff/$config.toml]
+        append body [table [read_rows [lrange $argv 4 end]] $values $netlists [pending_keys signoff/pending] $config $drawn $benches]
         set sheet doc/datasheet.md
         set text [splice [read_file $sheet] $section $body]
         set channel [open $sheet w]

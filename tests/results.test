@@ -3,10 +3,13 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+# Bench decks are named from the repository's root, as in the sign-off configurations
+cd $root
 source [file join $root doc results.tcl]
 
 set rows [read_rows [list [file join $cases results_limits.toml]]]
 lassign [read_values [file join $cases results_values.csv]] values netlists
+set benches [read_benches tests/cases/results_config.toml]
 
 # WORST PICKS
 test ceiling-worst-second {a max row takes the largest value, which comes second at tt} {
@@ -31,7 +34,7 @@ test window-range {a row with both limits shows its range} {
 
 # TABLE
 test table-status {rows missed at one corner are unmet, others met or reported} {
-    set text [table $rows $values $netlists {bench:spec:ceiling} bench 1 $cases]
+    set text [table $rows $values $netlists {bench:spec:ceiling} bench 1 $benches]
     list [regexp {\| ceiling \| at most 10 \| mV \| 12.2 \| 8.5 \| extracted \| unmet, pending \|} $text] \
         [regexp {\| floor \| at least 45 \| deg \| 51.5 \| 48 \| extracted \| met \|} $text] \
         [regexp {\| window \| at least -2, at most 2 \| mV \| -1.5 / 0.5 \|  \| core extracted \| met \|} $text] \
@@ -39,24 +42,42 @@ test table-status {rows missed at one corner are unmet, others met or reported} 
 } {1 1 1 1}
 
 test table-undrawn {with no layout in the configuration a schematic run reads as the schematic} {
-    set text [table $rows $values $netlists {} bench 0 $cases]
+    set text [table $rows $values $netlists {} bench 0 $benches]
     list [regexp {\| window \| at least -2, at most 2 \| mV \| -1.5 / 0.5 \|  \| schematic \| met \|} $text] \
         [regexp {\| floor \| at least 45 \| deg \| 51.5 \| 48 \| extracted \| met \|} $text]
 } {1 1}
 
 test source-leaf-deck {a deck without the regulator runs its own schematic even where the core is drawn} {
-    list [source_of [dict create figure results_leaf.rest_ua] schematic 1 $cases] \
-        [source_of [dict create figure results_core.overshoot_mv] schematic 1 $cases] \
-        [source_of [dict create figure results_core.overshoot_mv] schematic 0 $cases]
+    list [source_of [dict create figure results_leaf.rest_ua] schematic 1 $benches] \
+        [source_of [dict create figure results_core.overshoot_mv] schematic 1 $benches] \
+        [source_of [dict create figure results_core.overshoot_mv] schematic 0 $benches]
 } {schematic {core extracted} schematic}
 
 test source-regulator-commented {a deck whose include of the regulator is commented out is a leaf deck} {
-    source_of [dict create figure results_commented.rest_ua] schematic 1 $cases
+    source_of [dict create figure results_commented.rest_ua] schematic 1 $benches
 } schematic
 
 test source-missing-deck {a figure whose deck is missing fails} -body {
-    source_of [dict create figure results_nodeck.rest_ua] schematic 1 $cases
+    source_of [dict create figure results_nodeck.rest_ua] schematic 1 $benches
 } -returnCodes error -match glob -result {results: missing *results_nodeck.sp}
+
+test source-command {a command given the core's cell holds the regulator, one without it a leaf} {
+    list [source_of [dict create figure results_command.error_mv] schematic 1 $benches] \
+        [source_of [dict create figure results_leaf_command.error_mv] schematic 1 $benches] \
+        [source_of [dict create figure results_command.error_mv] schematic 0 $benches]
+} {{core extracted} schematic schematic}
+
+test source-bare-command {a command with neither a deck nor a cell fails} -body {
+    source_of [dict create figure results_bare.error_mv] schematic 1 $benches
+} -returnCodes error -match glob -result {*neither a deck nor a cell*}
+
+test source-unknown-bench {a figure of a bench that no configuration lists fails} -body {
+    source_of [dict create figure results_absent.error_mv] schematic 1 $benches
+} -returnCodes error -match glob -result {*no bench results_absent*}
+
+test benches-missing-include {a configuration whose included file is missing fails} -body {
+    read_benches tests/cases/results_include_absent.toml
+} -returnCodes error -match glob -result {results: missing tests/cases/results_absent.toml}
 
 test layout-found {a configuration with a cell's layout is drawn} {
     has_layout [file join $cases results_drawn.toml]
@@ -71,7 +92,7 @@ test layout-missing-file {a missing configuration fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test table-unknown-row {a value whose row has no limits fails} -body {
-    table [dict create] $values $netlists {} bench
+    table [dict create] $values $netlists {} bench 1 $benches
 } -returnCodes error -match glob -result {*no limits for row*}
 
 test quoted-where {a quoted where field with a comma is read whole} {

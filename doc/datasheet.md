@@ -134,9 +134,11 @@ Worst figure at each corner from the CI run of commit 1e6fe14 (`signoff run sign
 <!-- end of results isora -->
 
 Settling (rows settling and crossing_settling) is the largest |VOUT - final| from 2 us after the end of each 1 us load
-edge, with the final value taken 10 us after the end of that edge. The start-up rows (startup here and
-startup_mid_load below) are met with a constant-current load; with the same 10 mA drawn by a resistor, start-up at
-slow_cold on the schematic fails the 12 mV limit, and no bench in CI draws its load through a resistor.
+edge, with the final value taken 10 us after the end of that edge.
+
+The start-up rows (startup here and startup_mid_load below) are met with a constant-current load; with the same 10 mA
+drawn by a resistor, start-up at slow_cold on the schematic fails the 12 mV limit, and no bench in CI draws its load
+through a resistor.
 
 Not measured in that run: trimmed_output and untrimmed_spread (the trim bench stopped in 24 of 36 runs), and
 model_psr_agreement and model_psr (the characteriser stopped). `signoff/pending` gives the reasons.
